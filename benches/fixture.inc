@@ -1,0 +1,24 @@
+* bench supplies, biases, clock and test-output load
+
+* bias voltages track vdd, each through its own source resistance
+Bvref vref_s 0 V = v(vdd) - 0.15
+Rvref vref_s vref 1k
+Bvrst vrst_s 0 V = v(vdd) - 1.25
+Rvrst vrst_s vrst 1k
+Bvrr vrr_s 0 V = v(vdd) - 0.55
+Rvrr vrr_s vrr 1k
+
+* bias current into the channel's bias diode
+Ibias vdd ibias 1u
+Ribias vdd ibias 1G
+
+* test output held at mid-supply through 1 kOhm; i(Viout) is the copy's current
+Biout iout_s 0 V = v(vdd) / 2
+Riout iout_s iout_m 1k
+Viout iout_m iout 0
+
+* slot length and first edge, read back after a run
+Vtslot tslot_v 0 {tslot}
+Rtslot tslot_v 0 1G
+Vtclk0 tclk0_v 0 {tclk0}
+Rtclk0 tclk0_v 0 1G

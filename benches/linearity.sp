@@ -1,0 +1,50 @@
+* linearity: eight light levels up to full scale, CDS current against the measured photodiode swing
+Vdd vdd 0 {vdd}
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/clock.inc
+.include $ROOT/benches/onerow.inc
+
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10n
+.param cpd=10f texp=90n tframe=10u icont={0.1*cpd/tframe}
+.param tex={tclk0+9.5*tslot}
+Iref iref 0 1u
+Rirefp iref 0 1G
+
+* cycle 1 primes the pixel; cycles 2 to 9 read swings of 25 mV to 200 mV
+Il0 pd0 0 pwl(0 {icont}
++ {tex+0*16*tslot} {icont} {tex+0*16*tslot+0.5n} {0.025*cpd/texp} {tex+0*16*tslot+texp} {0.025*cpd/texp} {tex+0*16*tslot+texp+0.5n} {icont}
++ {tex+1*16*tslot} {icont} {tex+1*16*tslot+0.5n} {0.05*cpd/texp} {tex+1*16*tslot+texp} {0.05*cpd/texp} {tex+1*16*tslot+texp+0.5n} {icont}
++ {tex+2*16*tslot} {icont} {tex+2*16*tslot+0.5n} {0.075*cpd/texp} {tex+2*16*tslot+texp} {0.075*cpd/texp} {tex+2*16*tslot+texp+0.5n} {icont}
++ {tex+3*16*tslot} {icont} {tex+3*16*tslot+0.5n} {0.1*cpd/texp} {tex+3*16*tslot+texp} {0.1*cpd/texp} {tex+3*16*tslot+texp+0.5n} {icont}
++ {tex+4*16*tslot} {icont} {tex+4*16*tslot+0.5n} {0.125*cpd/texp} {tex+4*16*tslot+texp} {0.125*cpd/texp} {tex+4*16*tslot+texp+0.5n} {icont}
++ {tex+5*16*tslot} {icont} {tex+5*16*tslot+0.5n} {0.15*cpd/texp} {tex+5*16*tslot+texp} {0.15*cpd/texp} {tex+5*16*tslot+texp+0.5n} {icont}
++ {tex+6*16*tslot} {icont} {tex+6*16*tslot+0.5n} {0.175*cpd/texp} {tex+6*16*tslot+texp} {0.175*cpd/texp} {tex+6*16*tslot+texp+0.5n} {icont}
++ {tex+7*16*tslot} {icont} {tex+7*16*tslot+0.5n} {0.2*cpd/texp} {tex+7*16*tslot+texp} {0.2*cpd/texp} {tex+7*16*tslot+texp+0.5n} {icont})
+
+.control
+set num_threads=1
+save v(pd0) i(Viout) @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.1n 2.27u
+let tslot = 1/(16*4e6)
+let tclk0 = 10e-9
+let cycle = 1
+while cycle < 9
+  let tsmp = tclk0 + (16*cycle + 6)*tslot
+  let t12 = tclk0 + (16*cycle + 12)*tslot
+  let t14 = tclk0 + (16*cycle + 14)*tslot
+  meas tran pd_int find v(pd0) at=$&tsmp
+  meas tran pd_rst avg v(pd0) from=$&t12 to=$&t14
+  meas tran icds avg i(Viout) from=$&t12 to=$&t14
+  let swing = pd_rst - pd_int
+  echo "linpoint $&swing $&icds"
+  let cycle = cycle + 1
+end
+let tfull = tclk0 + (16*8 + 6)*tslot
+meas tran imem find @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id] at=$&tfull
+let imem_ua = imem*1e6
+echo "imem_ua = $&imem_ua"
+.endc
+.end

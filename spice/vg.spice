@@ -1,0 +1,49 @@
+* virtual ground: two pfet current conveyors in feedback over a cascoded nfet sink and copy
+.subckt vg x vref ibias out lpa lpb vdd vss
+
+* bias diode, 1 uA from the bench
+XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pfet bias line
+XB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak inversion, so the standing source still saturates at 0.15 V
+XB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode bias
+XB3 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W/L 1/10 puts vcn about 0.25 V above the cascodes' own gate-source voltage
+XB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* standing bias into x
+* five units, 5 uA against the conveyor's 4 uA: the output sink never drops below 1 uA between pixels
+XS1 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS3 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS5 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* conveyor sink bias
+XB5 nbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB6 nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* conveyor pair
+* 60 um2 each, 1.07 mV offset sigma; 4 uA in weak inversion gives x about 110 uS, which keeps its pole above 40 MHz
+XPB gb gb vref vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=69.74 ps=92.96
+XPA lpa gb x vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=69.74 ps=92.96
+
+* conveyor sinks
+* four times the bias diode, 4 uA; gm/ID near 10 against the pair's 27, so they add about 0.3 mV at the input
+XNB gb nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA lpa nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input sink and copy
+* gm/ID near 8 at 5 uA and 6.4 um2 each: 0.75 % copy sigma with a light loop node
+XN1 n1 lpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2 n2 lpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1 x vcn n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC2 out vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop compensation
+* about 200 fF on the sink gates puts the crossover near 20 MHz, below the pole at x
+XCC lpb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends vg
