@@ -1,16 +1,17 @@
 * function: the whole column with its sequencer reads 8 rows against a 1 uA threshold
 
-.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10n
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .param ithr=1u cpd=10f texp=90n tframe={10/(pixel_rate/4e6)*1u}
 
 * swing of each row in V: saturated, dark, then alternately above and below threshold
-.param sw0=2 sw1=0 sw2=0.2 sw3=0.02 sw4=0.16 sw5=0.04 sw6=0.14 sw7=0.05
+* the saturated row stops near 0.1 V, because ngspice loses convergence where pd crosses ground and the reset device starts to clamp it
+.param sw0={0.8*(vdd-1.25)} sw1=0 sw2=0.2 sw3=0.02 sw4=0.16 sw5=0.04 sw6=0.14 sw7=0.05
 
 Vdd vdd 0 {vdd}
 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/seqdrive8.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/clock.inc
 Iref iref 0 {ithr}
@@ -39,28 +40,21 @@ Xcol pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9
 
 .control
 set num_threads=1
-save v(q) v(pd0) v(pd1) v(pd2) i(Viout)
-let tslot = 1/(16*4e6)
-let tclk0 = 10e-9
-tran 0.1n 4.03u
+save v(q) v(vdd) v(pd0) v(pd1) v(pd2) i(Viout) v(tslot_v) v(tclk0_v)
+tran 0.1n 4.1u
+let tslot = v(tslot_v)[0]
+let tclk0 = v(tclk0_v)[0]
 
 * the first frame primes the pixels; decisions count in the second
-let expect = vector(8)
-let expect[0] = 1
-let expect[2] = 1
-let expect[4] = 1
-let expect[6] = 1
+* even rows are bright, odd rows dark
 let correct = 0
-let row = 0
-while row < 8
-  let tq = tclk0 + (16*(8+row) + 15.5)*tslot
+foreach row 0 1 2 3 4 5 6 7
+  let tq = tclk0 + (16*(8+$row) + 15.5)*tslot
   meas tran qrow find v(q) at=$&tq
-  let bright = qrow > 0.9
-  if bright eq expect[row]
-    let correct = correct + 1
-  end
-  echo "row $&row q $&qrow"
-  let row = row + 1
+  let bright = qrow gt 0.5*v(vdd)[0]
+  let want = 1 - $row + 2*floor($row/2)
+  let correct = correct + 1 - abs(bright - want)
+  echo "row $row q_v $&qrow bright $&bright"
 end
 echo "correct = $&correct"
 .endc

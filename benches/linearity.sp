@@ -2,12 +2,12 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
-.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10n
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .param cpd=10f texp=90n tframe=10u icont={0.1*cpd/tframe}
 .param tex={tclk0+9.5*tslot}
 Iref iref 0 1u
@@ -26,10 +26,10 @@ Il0 pd0 0 pwl(0 {icont}
 
 .control
 set num_threads=1
-save v(pd0) i(Viout) @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n 2.27u
-let tslot = 1/(16*4e6)
-let tclk0 = 10e-9
+save v(pd0) i(Viout) @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id] v(tslot_v) v(tclk0_v)
+tran 0.1n 2.34u
+let tslot = v(tslot_v)[0]
+let tclk0 = v(tclk0_v)[0]
 let cycle = 1
 while cycle < 9
   let tsmp = tclk0 + (16*cycle + 6)*tslot

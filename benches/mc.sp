@@ -2,12 +2,12 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
-.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10n
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .param cpd=10f texp=90n tframe=10u
 * threshold-level light (about 1 uA of CDS current) and 10 % of full scale
 .param swthr=0.08 swlow=0.016
@@ -32,14 +32,14 @@ set num_threads=1
 op
 let mm = v(mmflag)
 set mmsample = "$&mm"
-save v(q) i(Viout) @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id]
-let tslot = 1/(16*4e6)
-let tclk0 = 10e-9
+save v(q) i(Viout) @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] v(tslot_v) v(tclk0_v)
 
 * nominal pass
 alterparam mc_mm_switch = 0
 reset
-tran 0.1n 1.26u
+tran 0.1n 1.33u
+let tslot = v(tslot_v)[0]
+let tclk0 = v(tclk0_v)[0]
 let t12 = tclk0 + (16+12)*tslot
 let t14 = tclk0 + (16+14)*tslot
 let t6 = tclk0 + (16+6)*tslot
@@ -62,7 +62,7 @@ alterparam mc_mm_switch = $mmsample
 alterparam ilow = $ilow
 alterparam ihigh = $ihigh
 reset
-tran 0.1n 1.26u
+tran 0.1n 1.33u
 meas tran s_mc avg i(Viout) from=$&t12 to=$&t14
 meas tran s_low_mc avg i(Viout) from=$&t12low to=$&t14low
 let tq3 = tclk0 + (32+15.5)*tslot

@@ -2,12 +2,12 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
-.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10n
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .param cpd=10f texp=90n tframe=10u swing=0.16
 .param tex={tclk0+9.5*tslot} iexp={swing*cpd/texp} icont={swing*cpd/tframe}
 Iref iref 0 1u
@@ -22,10 +22,10 @@ Il0 pd0 0 pwl(0 {icont}
 
 .control
 set num_threads=1
-save v(vdd) i(Vdd) v(vref_s) i(Bvref) v(vrst_s) i(Bvrst) v(vrr_s) i(Bvrr) v(iout_s) i(Biout) v(clk_s) i(Vclk) v(rstn_s) i(Vrstn)
-tran 0.1n 1.27u
-let tslot = 1/(16*4e6)
-let tclk0 = 10e-9
+save v(vdd) i(Vdd) v(vref_s) i(Bvref) v(vrst_s) i(Bvrst) v(vrr_s) i(Bvrr) v(iout_s) i(Biout) v(clk_s) i(Vclk) v(rstn_s) i(Vrstn) v(tslot_v) v(tclk0_v)
+tran 0.1n 1.34u
+let tslot = v(tslot_v)[0]
+let tclk0 = v(tclk0_v)[0]
 let total = -(v(vdd)*i(Vdd) + v(vref_s)*i(Bvref) + v(vrst_s)*i(Bvrst) + v(vrr_s)*i(Bvrr) + v(iout_s)*i(Biout) + v(clk_s)*i(Vclk) + v(rstn_s)*i(Vrstn))
 let supply = -v(vdd)*i(Vdd)
 let tstart = tclk0 + 16*tslot

@@ -2,11 +2,11 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/onerow.inc
 
-.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10n thold=2u hold=0
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n thold=2u hold=0
 .param cpd=10f texp=90n tframe=10u swing=0.16
 .param iexp={swing*cpd/texp} icont={swing*cpd/tframe}
 Iref iref 0 1u
@@ -25,7 +25,7 @@ Bholding holding 0 V = {hold}*(inside({e38}) + inside({e47}) + inside({e54}) + i
 * clock in phase time, with 0.3 ns edges, through 50 Ohm
 Bclk clk_s 0 V = {vdd}*0.5*(1 + tanh(20*sin(2*pi*(v(tau)-{tclk0})/{tslot})))
 Rclk clk_s clk 50
-Vrstn rstn_s 0 pwl(0 0 {tclk0-5n} 0 {tclk0-4.5n} {vdd})
+Vrstn rstn_s 0 pwl(0 0 {tclk0-tslot/4} 0 {tclk0-tslot/4+0.5n} {vdd})
 Rrstn rstn_s rstn 50
 
 * light in phase time: exposure before cycle 2, a 40-row frame's photocurrent until cycle 2's reset ends, none while holding
@@ -38,7 +38,7 @@ set num_threads=1
 save v(tslot_v) v(tclk0_v) i(Viout) v(holding)
 
 * at speed
-tran 0.1n 1.02u
+tran 0.1n 1.09u
 let ts = v(tslot_v)[0]
 let t0 = v(tclk0_v)[0]
 let ts2 = t0 + (32+14)*ts
@@ -49,7 +49,7 @@ meas tran iout3 find i(Viout) at=$&ts3
 * same light history, held
 alterparam hold = 1
 reset
-tran 0.1n 9.02u
+tran 0.1n 9.09u
 let tf2 = t0 + 47*ts - ts/4 + 2*2e-6 - 1n
 let tf3 = t0 + 63*ts - ts/4 + 4*2e-6 - 1n
 meas tran final2 find i(Viout) at=$&tf2

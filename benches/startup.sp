@@ -2,7 +2,7 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive.inc
+.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc

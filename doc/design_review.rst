@@ -1,0 +1,172 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was drawn, and again later by
+reading the plan against the specification. The reviewers worked concrete
+cases by hand: headroom and range at the worst corner, stability with the real
+column, the sequencer's handovers, the budgets and the CPU time of the longest
+run. Each line below is a fault that they could show, with the fix that the
+design took and the bench or run that covers it in this repository.
+
+The second table holds the cases of the later reading. Where a case called
+for a circuit change, the fix is in the circuit, and no limit was eased.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - A pfet pixel reset cannot pass the reset level at ss_cold. The readout
+       needs pd below about 0.55 V to stay in triode, and a pfet with its
+       gate at 0 V stops near 0.7 V.
+     - serious
+     - nfet reset driven to vdd; readout and row switch stay pfet.
+     - ``function`` at ss_cold, ``linearity`` at every corner
+   * - R1
+     - A memory bias of 8 uA is below the input branch at ff_cold full scale,
+       so the memory cuts off and the transfer clips.
+     - serious
+     - J is 12 uA. With the readout sized here, the virtual ground's copy
+       carries at most about 6 uA at ff_cold full scale, so the memory keeps
+       about 6 uA.
+     - ``linearity`` prints ``imem_ua`` at full scale at every corner
+   * - R2
+     - A saturated pixel pulls m and the storage gate near ground, and the
+       next pixel's sample is about 120 nA short.
+     - serious
+     - Overrange clamp on m, set by a replica stack near 0.3 V, under m's
+       working range.
+     - ``function`` reads a saturated row followed by a dark one
+   * - R3
+     - The output mirror starts each read from zero and lags the strobe by
+       75 to 200 nA.
+     - serious
+     - Standing current of about 0.5 uA in the output diode, matched in the
+       threshold leg; rd from slot 7.
+     - ``settle``, ``function``
+   * - R4
+     - A virtual-ground copy sized for 0.57 % puts a 25 ns pole ahead of the
+       memory, and five sample slots leave 5 % of a step.
+     - serious
+     - The copy runs at gm/ID near 8 with 6.4 um2 a device, and the loop
+       crosses over near 20 MHz.
+     - ``settle``, ``vg_loop``
+   * - R5
+     - Switch charge and kickback on a 31 fF reset node against a stiff vrr
+       give 30 to 55 nA toward a bright decision.
+     - serious
+     - Replica reference node with a matched reset switch on the same edge
+       and a matched input device.
+     - ``mc`` (``decide_ok`` and the mean of ``offset_na``)
+   * - R6
+     - At vrr of vdd/2 neither switch type restores r at ss_cold.
+     - moderate
+     - vrr is vdd - 0.55 V with a pfet reset switch.
+     - ``function`` at ss_cold
+   * - R7
+     - smp ending and rd starting on one edge would join the storage
+       capacitor to the output diode.
+     - moderate
+     - Slot 6 is left empty; rd starts in slot 7.
+     - sequencer self-check (``make rtl-check``), ``function``
+   * - R8
+     - A settle bench that holds the clock with the light on lets pd run
+       down, and two equal cycles hide the memory's step.
+     - serious
+     - Dark, full scale, dark; the light steps off at the end of the measured
+       reset.
+     - ``settle``
+   * - R9
+     - A short frame's photocurrent discharges pd between sample and read, a
+       gain loss of 3 % to 25 %.
+     - moderate
+     - An exposure pulse before the sample, then a 40-row frame's
+       photocurrent during the cycle.
+     - ``linearity``, ``mc``, ``power``, ``settle``
+   * - R10
+     - An offset taken at 10 % of full scale scales the gain-type terms by
+       0.2.
+     - moderate
+     - ``offset_na`` at threshold-level light; ``offset_low_na`` at 10 % for
+       information.
+     - ``mc``
+   * - R11
+     - S taken at the strobe while r integrates over slots 12 and 13 puts a
+       lagging mirror's error into every sample.
+     - serious
+     - S is the mean of iout over slots 12 and 13.
+     - ``mc``
+   * - R12
+     - The decision row never ran tt or fast and hot at 1.62 V, and a failed
+       crossing measure voided a run.
+     - serious
+     - Decisions at 1.62 V, -20 C and 85 C on tt, ss and ff; q is read at a
+       fixed time.
+     - ``mc`` in the ``decide_yield`` row
+   * - R13
+     - CI time was three to five times short.
+     - moderate
+     - Two passes of one pixel row per mismatch sample, nodes saved sparingly,
+       one sample timed before the rest was built.
+     - CI time in the README
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A full-scale pixel after a dark one leaves the memory 50 nA short when
+       smp opens. The settle bench compared iout at the strobe with iout 2 us
+       later in the same held read, so both values held the same error.
+     - serious
+     - The final value comes from a second pass with the same light history
+       in which the clock is held 2 us at the end of slot 5 and again at the
+       end of slot 14, with the light gated off while held.
+     - ``settle``
+   * - 2
+     - The decisions centred iref on the channel's own nominal output, so a
+       systematic offset ahead of iout (memory injection, for example) was
+       never seen.
+     - serious
+     - The nominal pass measures the readout transistor's own current at the
+       sample instant and after the reset, and the decisions use that
+       difference plus and minus 60 nA. S stays for ``offset_na`` alone.
+     - ``mc``
+   * - 3
+     - A near-minimum readout has 0.1 um2 of gate, and at ss_cold its slope
+       at reset is 10 % to 15 % below its slope at threshold light, so its
+       threshold mismatch no longer cancels (10 to 15 nA against 2 nA
+       budgeted).
+     - serious
+     - The readout is 0.84 um by 0.6 um (0.5 um2, 8 mV threshold sigma) and
+       the reset level moved from vdd - 1.15 V to vdd - 1.25 V, where the
+       slope changes by under 0.4 uA/V between reset and threshold light at
+       every corner. The kit models threshold mismatch only, so the readout's
+       gain-factor mismatch cannot be simulated; the error budget carries it
+       as an estimate.
+     - ``mc`` at every corner; readout sweep in doc/error_budget.rst
+   * - 4
+     - The offset and settling rows require the extracted core, but the only
+       configuration judges schematics, so a layout fault could not block a
+       release.
+     - serious
+     - The drawn core gets its own analog configuration with DRC, LVS and
+       extraction. Until it exists, the core layout stands in signoff/pending
+       and the two rows are reported as schematic figures.
+     - not built yet (signoff/pending)

@@ -1,0 +1,72 @@
+// Phase sequencer of the readout channel. A pixel takes 16 clock slots, and the
+// rows are read in order 0 to ROWS-1, after which the frame repeats. A slot and
+// row counter always hold the slot that the next rising edge will present, and
+// every output is a flop loaded from the decode of that slot, so the first edge
+// after reset shows slot 0 of row 0 and no output can glitch.
+`timescale 1ns / 1ps
+
+module phase_seq #(
+    parameter int ROWS = 40
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    output logic [ROWS-1:0] sel_n,
+    output logic [ROWS-1:0] rst,
+    output logic            colsel_n,
+    output logic            smp,
+    output logic            smp_n,
+    output logic            rd,
+    output logic            rrst,
+    output logic            strobe
+);
+
+    localparam int ROW_BITS = ROWS > 1 ? $clog2(ROWS) : 1;
+
+    logic [3:0]          next_slot;
+    logic [ROW_BITS-1:0] next_row;
+    logic                select, sample, reset_pixel, read, reset_node, evaluate;
+
+    // slot decode
+    always_comb begin
+        select      = next_slot <= 4'd14;
+        sample      = next_slot >= 4'd1 && next_slot <= 4'd5;
+        reset_pixel = next_slot == 4'd7 || next_slot == 4'd8;
+        read        = next_slot >= 4'd7 && next_slot <= 4'd14;
+        reset_node  = next_slot >= 4'd9 && next_slot <= 4'd11;
+        evaluate    = next_slot == 4'd14;
+    end
+
+    // rst_n has no synchronizer, so that slot 0 starts on the first rising edge
+    // after release. Its release must therefore be timed to clk by the source.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            next_slot <= '0;
+            next_row  <= '0;
+            sel_n     <= '1;
+            rst       <= '0;
+            colsel_n  <= 1'b1;
+            smp       <= 1'b0;
+            smp_n     <= 1'b1;
+            rd        <= 1'b0;
+            rrst      <= 1'b0;
+            strobe    <= 1'b0;
+        end else begin
+            for (int r = 0; r < ROWS; r++) begin
+                sel_n[r] <= !(select && next_row == r);
+                rst[r]   <= reset_pixel && next_row == r;
+            end
+            colsel_n <= !select;
+            smp      <= sample;
+            smp_n    <= !sample;
+            rd       <= read;
+            rrst     <= reset_node;
+            strobe   <= evaluate;
+
+            // slot counter wraps at 16
+            next_slot <= next_slot + 4'd1;
+            if (next_slot == 4'd15)
+                next_row <= next_row == ROW_BITS'(ROWS - 1) ? '0 : next_row + 1'b1;
+        end
+    end
+
+endmodule

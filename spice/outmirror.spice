@@ -1,0 +1,76 @@
+* output mirror with threshold subtraction
+.subckt outmirror m rd iref r iout ibias vdd vss
+
+* read switch
+* m sits near 1.1 V at full scale, where an nfet with its gate at 1.62 V no longer conducts,
+* so the read switch is a transmission gate with its own inverter.
+XMRDN m rd od vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low half of the m range, size only sets a few mV of drop
+XMRDP m rdb od vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high half of the m range, lvt for overdrive at ss_cold
+XMIVN rdb rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one switch gate
+XMIVP rdb rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
+
+* output diode, r copy and iout copy, placed D R I I R D
+* Source degeneration sets the copy ratio at 0.3 V of effective overdrive with little gate area,
+* which is what lets 0.7 % matching and a fast diode fit under the 1.27 V ceiling of m at 1.62 V.
+XMD1 od od sd vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit: moderate inversion at 0.75 uA, WL 2.8 um2
+XMR1 r od sr vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit
+XMI1 iout od si vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit
+XMI2 iout od si vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit
+XMR2 r od sr vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit
+XMD2 od od sd vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit
+
+* degeneration, 160 kOhm a leg in two segments, placed D R I I R D
+XRD1 sd rdm vss sky130_fd_pr__res_high_po w=0.6 l=145 $ 80 kOhm segment, width for 0.15 % leg matching
+XRR1 sr rrm vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
+XRI1 si rim vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
+XRI2 rim vss vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
+XRR2 rrm vss vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
+XRD2 rdm vss vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
+
+* standing current, 0.5 uA into od, r and iout, placed S R I B B B B I R S
+XMBN pb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as the bias diode, 1 uA
+XMB1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: long for 5 nA pair matching at 0.5 uA
+XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMB3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMB4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMS1 od pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMS2 od pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMSR1 r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMSR2 r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMSI1 iout pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMSI2 iout pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+
+* threshold mirror, six stacks of two a side, placed T C T C T C C T C T C T
+* W/L of 0.45 keeps iref above 0.19 V at 2 uA and ss_cold, and 720 um2 a side gives 3 nA.
+XMT1A t1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT1B iref iref t1 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT2A t2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT2B iref iref t2 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT3A t3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT3B iref iref t3 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT4A t4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT4B iref iref t4 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT5A t5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT5B iref iref t5 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT6A t6 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMT6B iref iref t6 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC1A c1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC1B cc iref c1 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC2A c2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC2B cc iref c2 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC3A c3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC3B cc iref c3 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC4A c4 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC4B cc iref c4 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC5A c5 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC5B cc iref c5 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC6A c6 iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+XMC6B cc iref c6 vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit
+
+
+* threshold copy cascode
+* Without it r would see the copy's drain, whose capacitance runs from 16 to 31 fF over the iref range
+* and could not be matched on the replica. Gated from iref, it holds the copy at about 0.3 V.
+XMCC r iref cc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide and short, so its Vsg sits 0.3 V below the diode's
+
+.ends outmirror
