@@ -38,8 +38,8 @@ XMC m vcn d vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16
 * 14 um x 14 um, 0.4 pF: kT/C under 5 nA and injection under 2 nA
 XCS vg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* sample switch and dummies
-* the dummies, half the switch's width each, take back its channel charge on the storage side
+* sample switch and dummy
+* the dummy, half the switch's width, takes back the switch's channel charge on the storage side
 XS1 m smp vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XD1 vg smp_n vg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
