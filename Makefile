@@ -27,9 +27,10 @@ BLOCK_DECKS := $(sort $(wildcard benches/blocks/*.sp benches/blocks/*.spice))
 
 .PHONY: all venv test pytest signoff run blocks clean
 
-all: rtl tables
+all: rtl tables phases
 
 include mk/rtl.mk
+include mk/phases.mk
 include mk/tables.mk
 
 venv: $(VENV_READY)

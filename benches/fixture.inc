@@ -12,8 +12,8 @@ Rvrr vrr_s vrr 1k
 Ibias vdd ibias 1u
 Ribias vdd ibias 1G
 
-* test output held at mid-supply through 1 kOhm; i(Viout) is the copy's current
-Biout iout_s 0 V = v(vdd) / 2
+* test output held at the reset node's level through 1 kOhm, so the copy matches the r side; i(Viout) is its current
+Biout iout_s 0 V = v(vdd) - 0.55
 Riout iout_s iout_m 1k
 Viout iout_m iout 0
 

@@ -4,8 +4,8 @@
 .param ithr=1u cpd=10f texp=90n tframe={10/(pixel_rate/4e6)*1u}
 
 * swing of each row in V: saturated, dark, then alternately above and below threshold
-* the saturated row stops near 0.1 V, because ngspice loses convergence where pd crosses ground and the reset device starts to clamp it
-.param sw0={0.8*(vdd-1.25)} sw1=0 sw2=0.2 sw3=0.02 sw4=0.16 sw5=0.04 sw6=0.14 sw7=0.05
+* the saturated row stops near 0.15 V and gets no light after its exposure, because ngspice loses convergence where pd crosses ground and the reset device starts to clamp it
+.param sw0={0.7*(vdd-1.25)} sw1=0 sw2=0.2 sw3=0.02 sw4=0.16 sw5=0.04 sw6=0.14 sw7=0.05
 
 Vdd vdd 0 {vdd}
 
@@ -17,9 +17,13 @@ Vdd vdd 0 {vdd}
 Iref iref 0 {ithr}
 Rirefp iref 0 1G
 
+* every sequenced pd starts at the reset level, as after the previous frame
+.ic v(pd0)={vdd-1.25} v(pd1)={vdd-1.25} v(pd2)={vdd-1.25} v(pd3)={vdd-1.25}
+.ic v(pd4)={vdd-1.25} v(pd5)={vdd-1.25} v(pd6)={vdd-1.25} v(pd7)={vdd-1.25}
+
 * light: an exposure pulse after the row's first reset, and a 40-row frame's photocurrent throughout
 .param tex0={tclk0+9.5*tslot}
-Il0 pd0 0 pwl(0 {sw0*cpd/tframe} {tex0+0*16*tslot} {sw0*cpd/tframe} {tex0+0*16*tslot+0.5n} {sw0*cpd/texp} {tex0+0*16*tslot+texp} {sw0*cpd/texp} {tex0+0*16*tslot+texp+0.5n} {sw0*cpd/tframe})
+Il0 pd0 0 pwl(0 0 {tex0} 0 {tex0+0.5n} {sw0*cpd/texp} {tex0+texp} {sw0*cpd/texp} {tex0+texp+0.5n} 0)
 Il1 pd1 0 pwl(0 {sw1*cpd/tframe} {tex0+1*16*tslot} {sw1*cpd/tframe} {tex0+1*16*tslot+0.5n} {sw1*cpd/texp} {tex0+1*16*tslot+texp} {sw1*cpd/texp} {tex0+1*16*tslot+texp+0.5n} {sw1*cpd/tframe})
 Il2 pd2 0 pwl(0 {sw2*cpd/tframe} {tex0+2*16*tslot} {sw2*cpd/tframe} {tex0+2*16*tslot+0.5n} {sw2*cpd/texp} {tex0+2*16*tslot+texp} {sw2*cpd/texp} {tex0+2*16*tslot+texp+0.5n} {sw2*cpd/tframe})
 Il3 pd3 0 pwl(0 {sw3*cpd/tframe} {tex0+3*16*tslot} {sw3*cpd/tframe} {tex0+3*16*tslot+0.5n} {sw3*cpd/texp} {tex0+3*16*tslot+texp} {sw3*cpd/texp} {tex0+3*16*tslot+texp+0.5n} {sw3*cpd/tframe})
@@ -41,7 +45,7 @@ Xcol pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9
 .control
 set num_threads=1
 save v(q) v(vdd) v(pd0) v(pd1) v(pd2) i(Viout) v(tslot_v) v(tclk0_v)
-tran 0.1n 4.1u
+tran 1n 4.1u 0 1n
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
 

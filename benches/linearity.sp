@@ -2,18 +2,19 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
-.param cpd=10f texp=90n tframe=10u icont={0.1*cpd/tframe}
-.param tex={tclk0+9.5*tslot}
+.func tshift(k) {0}
+.param cpd=10f texp={1.6*tslot} tframe=10u icont={0.1*cpd/tframe}
+* exposures sit in slots 15 and 0, between one read and the next sample
+.param tex={tclk0+15.2*tslot}
 Iref iref 0 1u
 Rirefp iref 0 1G
 
 * cycle 1 primes the pixel; cycles 2 to 9 read swings of 25 mV to 200 mV
+.ic v(pd0)={vdd-1.25}
 Il0 pd0 0 pwl(0 {icont}
 + {tex+0*16*tslot} {icont} {tex+0*16*tslot+0.5n} {0.025*cpd/texp} {tex+0*16*tslot+texp} {0.025*cpd/texp} {tex+0*16*tslot+texp+0.5n} {icont}
 + {tex+1*16*tslot} {icont} {tex+1*16*tslot+0.5n} {0.05*cpd/texp} {tex+1*16*tslot+texp} {0.05*cpd/texp} {tex+1*16*tslot+texp+0.5n} {icont}
@@ -27,7 +28,7 @@ Il0 pd0 0 pwl(0 {icont}
 .control
 set num_threads=1
 save v(pd0) i(Viout) @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id] v(tslot_v) v(tclk0_v)
-tran 0.1n 2.34u
+tran 1n 2.34u 0 1n
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
 let cycle = 1

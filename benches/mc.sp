@@ -2,78 +2,98 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
-.param cpd=10f texp=90n tframe=10u
+.func tshift(k) {0}
+.param cpd=10f texp={1.6*tslot} tframe=10u
 * threshold-level light (about 1 uA of CDS current) and 10 % of full scale
 .param swthr=0.08 swlow=0.016
-* decision thresholds, set from the nominal pass
-.param ilow=1u ihigh=1u
+* the threshold stays fixed within a pass, because the threshold mirror's gate takes about 1 us to settle
+.param ithr=1u
+Iref iref 0 {ithr}
+Rirefp iref 0 1G
 Vmm mmflag 0 {MC_MM_SWITCH}
 Rmm mmflag 0 1k
 
-* cycle 1 primes the pixel; exposures before cycles 2 to 4 (threshold) and 5 (10 %)
-.param tex={tclk0+9.5*tslot}
-.param ithr={swthr*cpd/texp} ilo10={swlow*cpd/texp} icont={swthr*cpd/tframe}
+* cycle 0 primes the pixel; exposure at threshold level before cycle 1, at 10 % before cycle 2
+.ic v(pd0)={vdd-1.25}
+* exposures sit in slots 15 and 0, between one read and the next sample
+.param tex={tclk0+15.2*tslot}
+.param iexp={swthr*cpd/texp} ilow={swlow*cpd/texp} icont={swthr*cpd/tframe}
 Il0 pd0 0 pwl(0 {icont}
-+ {tex} {icont} {tex+0.5n} {ithr} {tex+texp} {ithr} {tex+texp+0.5n} {icont}
-+ {tex+16*tslot} {icont} {tex+16*tslot+0.5n} {ithr} {tex+16*tslot+texp} {ithr} {tex+16*tslot+texp+0.5n} {icont}
-+ {tex+32*tslot} {icont} {tex+32*tslot+0.5n} {ithr} {tex+32*tslot+texp} {ithr} {tex+32*tslot+texp+0.5n} {icont}
-+ {tex+48*tslot} {icont} {tex+48*tslot+0.5n} {ilo10} {tex+48*tslot+texp} {ilo10} {tex+48*tslot+texp+0.5n} {icont})
-Iref iref 0 pwl(0 1u {tclk0+32*tslot} 1u {tclk0+32*tslot+1n} {ilow} {tclk0+48*tslot} {ilow} {tclk0+48*tslot+1n} {ihigh})
-Rirefp iref 0 1G
++ {tex} {icont} {tex+0.5n} {iexp} {tex+texp} {iexp} {tex+texp+0.5n} {icont}
++ {tex+16*tslot} {icont} {tex+16*tslot+0.5n} {ilow} {tex+16*tslot+texp} {ilow} {tex+16*tslot+texp+0.5n} {icont})
 
 .control
 set num_threads=1
 op
 let mm = v(mmflag)
 set mmsample = "$&mm"
-save v(q) i(Viout) @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] v(tslot_v) v(tclk0_v)
 
-* nominal pass
+* nominal pass; reset clears the save list, so it follows every reset
 alterparam mc_mm_switch = 0
 reset
-tran 0.1n 1.33u
+save v(q) v(vdd) i(Viout) @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] v(tslot_v) v(tclk0_v)
+tran 1n 0.83u 0 1n
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
-let t12 = tclk0 + (16+12)*tslot
-let t14 = tclk0 + (16+14)*tslot
-let t6 = tclk0 + (16+6)*tslot
-let t12low = tclk0 + (64+12)*tslot
-let t14low = tclk0 + (64+14)*tslot
-meas tran s_nom avg i(Viout) from=$&t12 to=$&t14
-meas tran s_low_nom avg i(Viout) from=$&t12low to=$&t14low
-meas tran ipix_int find @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] at=$&t6
-meas tran ipix_rst find @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] at=$&t14
-let diff = abs(ipix_int - ipix_rst)
-let lo = diff - 60e-9
-let hi = diff + 60e-9
-set ilow = "$&lo"
-set ihigh = "$&hi"
-let diff_na = diff*1e9
-echo "pixel_diff_na = $&diff_na"
+* times as variables, because later passes open plots of their own
+let t = tclk0 + (16+6)*tslot
+set t6 = "$&t"
+let t = tclk0 + (16+12)*tslot
+set t12 = "$&t"
+let t = tclk0 + (16+14)*tslot
+set t14 = "$&t"
+let t = tclk0 + (32+12)*tslot
+set t12low = "$&t"
+let t = tclk0 + (32+14)*tslot
+set t14low = "$&t"
+let t = tclk0 + (16+15.5)*tslot
+set tq = "$&t"
+meas tran s_nom avg i(Viout) from=$t12 to=$t14
+meas tran s_low_nom avg i(Viout) from=$t12low to=$t14low
+meas tran ipix_int find @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] at=$t6
+meas tran ipix_rst find @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] at=$t14
+let pixel = abs(ipix_int - ipix_rst)
+let below = pixel - 60e-9
+let above = pixel + 60e-9
+set ibelow = "$&below"
+set iabove = "$&above"
+let pixel_na = pixel*1e9
+let s_na = s_nom*1e9
+echo "pixel_diff_na = $&pixel_na"
+echo "s_na = $&s_na"
 
-* sample pass
+* sample, threshold 60 nA under the pixel's own difference: bright
 alterparam mc_mm_switch = $mmsample
-alterparam ilow = $ilow
-alterparam ihigh = $ihigh
+alterparam ithr = $ibelow
 reset
-tran 0.1n 1.33u
-meas tran s_mc avg i(Viout) from=$&t12 to=$&t14
-meas tran s_low_mc avg i(Viout) from=$&t12low to=$&t14low
-let tq3 = tclk0 + (32+15.5)*tslot
-let tq4 = tclk0 + (48+15.5)*tslot
-meas tran q_below find v(q) at=$&tq3
-meas tran q_above find v(q) at=$&tq4
-let offset = (s_mc - tran1.s_nom)*1e9
-let offset_low = (s_low_mc - tran1.s_low_nom)*1e9
-let ok = (q_below > 0.9) * (q_above < 0.9)
+save v(q) v(vdd) i(Viout) @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] v(tslot_v) v(tclk0_v)
+tran 1n 0.83u 0 1n
+meas tran s_mc avg i(Viout) from=$t12 to=$t14
+meas tran s_low_mc avg i(Viout) from=$t12low to=$t14low
+meas tran q_bright find v(q) at=$tq
+
+* sample, threshold 60 nA over it: dark
+alterparam ithr = $iabove
+reset
+save v(q) v(vdd) i(Viout) @m.xcol.xrow0.xm2.msky130_fd_pr__pfet_01v8[id] v(tslot_v) v(tclk0_v)
+tran 1n 0.58u 0 1n
+meas tran q_dark find v(q) at=$tq
+meas tran s_mc3 avg i(Viout) from=$t12 to=$t14
+
+let offset = (tran2.s_mc - tran1.s_nom)*1e9
+let offset_low = (tran2.s_low_mc - tran1.s_low_nom)*1e9
+let half = 0.5*v(vdd)[0]
+let ok = (tran2.q_bright gt half)*(q_dark lt half)
 echo "offset_na = $&offset"
 echo "offset_low_na = $&offset_low"
 echo "decide_ok = $&ok"
+
+* both sample passes must hold the same draw
+let redraw = (s_mc3 - tran2.s_mc)*1e9
+echo "redraw_na = $&redraw"
 .endc
 .end

@@ -2,18 +2,19 @@
 Vdd vdd 0 {vdd}
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
-.param cpd=10f texp=90n tframe=10u swing=0.16
-.param tex={tclk0+9.5*tslot} iexp={swing*cpd/texp} icont={swing*cpd/tframe}
+.func tshift(k) {0}
+.param cpd=10f texp={1.6*tslot} tframe=10u swing=0.16
+* exposures sit in slots 15 and 0, between one read and the next sample
+.param tex={tclk0+15.2*tslot} iexp={swing*cpd/texp} icont={swing*cpd/tframe}
 Iref iref 0 1u
 Rirefp iref 0 1G
 
 * cycle 1 primes the pixel; cycles 2 to 5 read full scale
+.ic v(pd0)={vdd-1.25}
 Il0 pd0 0 pwl(0 {icont}
 + {tex} {icont} {tex+0.5n} {iexp} {tex+texp} {iexp} {tex+texp+0.5n} {icont}
 + {tex+16*tslot} {icont} {tex+16*tslot+0.5n} {iexp} {tex+16*tslot+texp} {iexp} {tex+16*tslot+texp+0.5n} {icont}
@@ -22,11 +23,11 @@ Il0 pd0 0 pwl(0 {icont}
 
 .control
 set num_threads=1
-save v(vdd) i(Vdd) v(vref_s) i(Bvref) v(vrst_s) i(Bvrst) v(vrr_s) i(Bvrr) v(iout_s) i(Biout) v(clk_s) i(Vclk) v(rstn_s) i(Vrstn) v(tslot_v) v(tclk0_v)
-tran 0.1n 1.34u
+save v(vdd) i(Vdd) v(vref_s) i(Bvref) v(vrst_s) i(Bvrst) v(vrr_s) i(Bvrr) v(iout_s) i(Biout) v(tslot_v) v(tclk0_v)
+tran 1n 1.34u 0 1n
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
-let total = -(v(vdd)*i(Vdd) + v(vref_s)*i(Bvref) + v(vrst_s)*i(Bvrst) + v(vrr_s)*i(Bvrr) + v(iout_s)*i(Biout) + v(clk_s)*i(Vclk) + v(rstn_s)*i(Vrstn))
+let total = -(v(vdd)*i(Vdd) + v(vref_s)*i(Bvref) + v(vrst_s)*i(Bvrst) + v(vrr_s)*i(Bvrr) + v(iout_s)*i(Biout))
 let supply = -v(vdd)*i(Vdd)
 let tstart = tclk0 + 16*tslot
 let tstop = tclk0 + 80*tslot

@@ -2,13 +2,12 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/benches/seqdrive1.inc
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/clock.inc
 .include $ROOT/benches/onerow.inc
 
-* the sequencer stays in reset until the ramp ends, then reads one dark row
+* the sequencer's edges start when the ramp ends, then one dark row is read
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=10.01u
+.func tshift(k) {0}
 Iref iref 0 1u
 Rirefp iref 0 1G
 Il0 pd0 0 0
@@ -16,7 +15,7 @@ Il0 pd0 0 0
 .control
 set num_threads=1
 save v(xcol.x) v(vref) v(vdd)
-tran 1n 12u
+tran 1n 12u 0 1n
 meas tran vx find v(xcol.x) at=12u
 meas tran vr find v(vref) at=12u
 let vx_err_mv = abs(vx - vr)*1e3

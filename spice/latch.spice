@@ -7,7 +7,7 @@ XMIP rrstb rrst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 
 * reset switches
 * lvt because at vrr = 1.07 V a plain pfet has almost no overdrive at ss_cold.
-XMSR vrr rrstb r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 30 kOhm settles 31 fF in 1 ns, least charge
+XMSR vrr rrstb r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 30 kOhm still settles r within 1 ns, and the least channel charge
 XMSP vrr rrstb rp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XMSR
 
 * replica load: the drains that outmirror hangs on r, held off
@@ -22,7 +22,7 @@ XDTRIM rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.
 * StrongARM
 XMI1 x1 r tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, 2.4 mV pair sigma
 XMI2 x2 rp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, matched
-XMT tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, resolves within 1 ns at ss_cold
+XMT tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 1 mV resolves in 5 ns at ss_cold
 XMN1 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ cross pair, 0.75 um2 so its offset divided by the input gain stays near 1 mV
 XMN2 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ cross pair
 XMP1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ cross pair
