@@ -1,11 +1,12 @@
 * bench supplies, biases, clock and test-output load
 
 * bias voltages track vdd, each through its own source resistance
-Bvref vref_s 0 V = v(vdd) - 0.15
+* they stop at 0 V on a supply ramp, as a real source does, because a negative vrst drives every held pixel below ground
+Bvref vref_s 0 V = max(v(vdd) - 0.15, 0)
 Rvref vref_s vref 1k
-Bvrst vrst_s 0 V = v(vdd) - 1.25
+Bvrst vrst_s 0 V = max(v(vdd) - 1.25, 0)
 Rvrst vrst_s vrst 1k
-Bvrr vrr_s 0 V = v(vdd) - 0.55
+Bvrr vrr_s 0 V = max(v(vdd) - 0.55, 0)
 Rvrr vrr_s vrr 1k
 
 * bias current into the channel's bias diode
@@ -13,7 +14,7 @@ Ibias vdd ibias 1u
 Ribias vdd ibias 1G
 
 * test output held at the reset node's level through 1 kOhm, so the copy matches the r side; i(Viout) is its current
-Biout iout_s 0 V = v(vdd) - 0.55
+Biout iout_s 0 V = max(v(vdd) - 0.55, 0)
 Riout iout_s iout_m 1k
 Viout iout_m iout 0
 

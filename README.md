@@ -1,0 +1,112 @@
+# wadcurrentcds
+
+wadcurrentcds is a current-mode pixel readout channel with a clocked current
+comparator, on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It reads one
+column of 40 pixels and decides, pixel by pixel, whether the correlated
+double-sampled (CDS) signal current is above a threshold current from the
+bench. It is the thresholding path of an always-on vision sensor that outputs
+a binary image.
+
+The pixel's readout pfet works in triode with its drain held near vdd - 0.15 V
+by a virtual ground, so its current is linear in the photodiode voltage. A
+current memory stores the integrated current, the pixel is reset, and the
+difference between the stored and the reset current is the CDS output, free
+of the readout's threshold. An output mirror compares it with the threshold
+current on a small reset node, and a StrongARM latch decides its sign. A
+SystemVerilog sequencer makes every phase from one clock at 16 times the
+pixel rate (64 MHz at 4 Mpixel/s).
+
+```
+              vdd                 vdd                     vdd
+               |                   |                       |
+  pd ---||--- readout (triode)   J 10 uA              threshold mirror (iref)
+  |            |                   |                       |
+ reset      row switch             m --- rd --- output mirror --- r --- latch --- q
+ (nfet)        |                   |                       |        (replica node)
+            column --- colsw --- x [virtual ground] --> copy into m
+            (39 more pixels)         vref                  iout (test copy)
+```
+
+## Results
+
+The table holds the specification's rows as the CI run of `make test`
+measured them. Every figure comes from the transistor-level schematic in
+ngspice; no block is drawn or extracted yet, and the real-number model does
+not exist yet. A row that is not met, or whose part is not built, stands in
+`signoff/pending` with its reason.
+
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met |
+| function (every corner) | at least 8 | 7 | ff_cold | pending |
+| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 39.1 nA | ff_cold | pending (22.7 at tt) |
+| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | every condition | pending |
+| settling (4 Mpixel/s) | at most 20 nA | 70.6 nA | ss_hot | pending |
+| linearity | at most 4 % | 4.68 % | ff_cold | pending (3.05 % at tt) |
+| vg_phase_margin | at least 45 deg | 52.0 deg | ff_cold | met |
+| power (full scale, 4 Mpixel/s) | at most 70 uW | 66.7 uW | tt | met |
+| startup (x against vref after the ramp) | at most 10 mV | 1.4 mV | ss_cold | met |
+| model_agreement | at most 2 % | | | not built |
+| logic_bench, logic_reset | 0 | | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | not built |
+| offset_sigma_stretch (stretch) | at most 10 nA | 39.1 nA | ff_cold | missed |
+| settling_8mps (stretch) | at most 20 nA | 103 nA | ss_hot | missed |
+
+Figures are from `signoff run signoff/channel.toml` in `make test` (fixed
+seeds 1 to 40 for the mismatch rows), on the schematic. The planted fault
+(`tests/faults/memory_switch_phase.patch`) fails `function_typical`, as it
+must. The reasons for each pending row are in `signoff/pending`, and the
+design failures met on the way are in `doc/failures.rst`.
+
+## Using it
+
+```
+make run     # the whole column with its sequencer at tt, and its decisions
+make test    # build, pytest, then signoff run on every configuration in signoff/
+```
+
+`make` alone builds the sequencer for ngspice's d_cosim, the recorded
+sequencer edges for the one-row benches, and the gm/ID and U0/U1 tables under
+`build/`. `make plots` rewrites the committed plots in `doc/img/`.
+
+The project needs `signoff`, the sign-off command installed on the design
+machines, and the tools it drives (ngspice 45 with d_cosim, Icarus Verilog,
+Yosys, OpenROAD, Magic, Netgen, KLayout) with the SKY130 kit under
+`$PDK_ROOT`. `.ci/run` installs the Debian and Python packages that the
+project uses and checks that these tools are present. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in `signoff/pending`.
+
+The project root must be a lowercase path, because ngspice lowercases the
+path that d_cosim is given.
+
+CI_TIME
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file (pixel, colsw, vg, cmem, outmirror, latch) and the levels above (core, column) |
+| `rtl/` | the phase sequencer and its Icarus self-check |
+| `benches/` | the ngspice benches that the specification's rows name, their shared fixture, and block decks |
+| `tools/` | gm/ID tables, the U0/U1 fit, the sequencer edge recorder, and the measurement code of the bench post-scripts |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest, planted faults (`tests/faults/`) and the project's own test inputs (`tests/cases/`) |
+| `doc/` | error budget, design review, failure log and the datasheet plots |
+
+## Notes on the benches
+
+The function bench runs the live sequencer through d_cosim with Icarus, and
+kit buffer cells drive every switch gate. The other transistor benches read
+one pixel row over and over, and need a nominal pass and a mismatch pass in
+one ngspice run. Icarus under d_cosim does not start again after a `reset`,
+so these benches replay the sequencer's own edges, recorded from the same
+RTL by `tools/phases.py`, through the same kit buffers.
+
+The power figure covers the supply and every bench bias source of the analog
+channel with its switch drivers. The sequencer's logic is not at transistor
+level in any bench, so its own power is not in the figure.
+
+The output mirror takes `ibias` as well as the ports of the plan, because
+its 0.5 uA standing currents need a fixed bias. The reset level is
+vdd - 1.25 V rather than the plan's vdd - 1.15 V (doc/design_review.rst, case 3).
