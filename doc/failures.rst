@@ -141,7 +141,7 @@ Control-language traps
    named 0.9 appeared), a vector cannot index another vector, ``reset``
    clears the save list, and each analysis opens a new plot that hides the
    previous plot's vectors. The benches compare with ``gt``, keep times in
-   ``set`` variables and issue ``save`` after each ``reset``.
+   ``set`` variables and repeat ``save`` after each ``reset``.
 
 Power 0.4 uW over the limit
    The first power run gave 70.4 uW at tt. Fix: J from 12 uA to 10 uA, which

@@ -1,4 +1,4 @@
-"""A session in which no test passed fails, even when every test was skipped."""
+"""A test run in which no test passed fails, even when every test was skipped."""
 
 import pytest
 
