@@ -35,22 +35,22 @@ ngspice; no block is drawn or extracted yet, and the real-number model does
 not exist yet. A row that is not met, or whose part is not built, stands in
 `signoff/pending` with its reason.
 
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met |
-| function (every corner) | at least 8 | 7 | ff_cold | pending |
-| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 39.1 nA | ff_cold | pending (22.7 at tt) |
-| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | every condition | pending |
-| settling (4 Mpixel/s) | at most 20 nA | 70.6 nA | ss_hot | pending |
-| linearity | at most 4 % | 4.68 % | ff_cold | pending (3.05 % at tt) |
-| vg_phase_margin | at least 45 deg | 52.0 deg | ff_cold | met |
-| power (full scale, 4 Mpixel/s) | at most 70 uW | 66.7 uW | tt | met |
-| startup (x against vref after the ramp) | at most 10 mV | 1.4 mV | ss_cold | met |
-| model_agreement | at most 2 % | | | not built |
-| logic_bench, logic_reset | 0 | | | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | not built |
-| offset_sigma_stretch (stretch) | at most 10 nA | 39.1 nA | ff_cold | missed |
-| settling_8mps (stretch) | at most 20 nA | 103 nA | ss_hot | missed |
+| Row | Limit | Worst value | Where | Status | Source |
+|---|---|---|---|---|---|
+| function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met | schematic |
+| function (every corner) | at least 8 | 7 | ff_cold | pending | schematic |
+| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 39.1 nA | ff_cold | pending (22.7 at tt) | schematic |
+| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | every condition | pending | schematic |
+| settling (4 Mpixel/s) | at most 20 nA | 70.6 nA | ss_hot | pending | schematic |
+| linearity | at most 4 % | 4.68 % | ff_cold | pending (3.05 % at tt) | schematic |
+| vg_phase_margin | at least 45 deg | 52.0 deg | ff_cold | met | schematic |
+| power (full scale, 4 Mpixel/s) | at most 70 uW | 66.7 uW | tt | met | schematic |
+| startup (x against vref after the ramp) | at most 10 mV | 1.4 mV | ss_cold | met | schematic |
+| model_agreement | at most 2 % | | | not built |  |
+| logic_bench, logic_reset | 0 | | | not built |  |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | not built |  |
+| offset_sigma_stretch (stretch) | at most 10 nA | 39.1 nA | ff_cold | missed | schematic |
+| settling_8mps (stretch) | at most 20 nA | 103 nA | ss_hot | missed | schematic |
 
 Figures are from `signoff run signoff/channel.toml` in `make test` (fixed
 seeds 1 to 40 for the mismatch rows), on the schematic. The planted fault
@@ -80,7 +80,10 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 The project root must be a lowercase path, because ngspice lowercases the
 path that d_cosim is given.
 
-CI_TIME
+On this machine (8 cores) `.ci/run` took 596 s on a clean clone: 3 s for
+packages, 1 s for the tool check, 16 s for the Python venv and 576 s for
+`make test`, of which the specification's rows took 463 s and the planted
+fault 72 s. On a 2-core machine expect about four times the signoff part.
 
 ## Layout of the repository
 
