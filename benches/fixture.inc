@@ -1,4 +1,4 @@
-* bench supplies, biases, clock and test-output load
+* bench biases, test-output load and timing read-back
 
 * bias voltages track vdd, each through its own source resistance
 * they stop at 0 V on a supply ramp, as a real source does, because a negative vrst drives every held pixel below ground

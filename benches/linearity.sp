@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Iref iref 0 1u
 Rirefp iref 0 1G
 
-* cycle 1 primes the pixel; cycles 2 to 9 read swings of 25 mV to 200 mV
+* cycle 0 primes the pixel; cycles 1 to 8 read swings of 25 mV to 200 mV
 .ic v(pd0)={vdd-1.25}
 Il0 pd0 0 pwl(0 {icont}
 + {tex+0*16*tslot} {icont} {tex+0*16*tslot+0.5n} {0.025*cpd/texp} {tex+0*16*tslot+texp} {0.025*cpd/texp} {tex+0*16*tslot+texp+0.5n} {icont}

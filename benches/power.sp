@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Iref iref 0 1u
 Rirefp iref 0 1G
 
-* cycle 1 primes the pixel; cycles 2 to 5 read full scale
+* cycle 0 primes the pixel; cycles 1 to 4 read full scale
 .ic v(pd0)={vdd-1.25}
 Il0 pd0 0 pwl(0 {icont}
 + {tex} {icont} {tex+0.5n} {iexp} {tex+texp} {iexp} {tex+texp+0.5n} {icont}

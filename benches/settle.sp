@@ -14,6 +14,11 @@ Rirefp iref 0 1G
 * edge k presents slot k mod 16 of cycle k/16; the holds sit in the quarter slot before edges 38, 47, 54 and 63
 .param e38={tclk0+38*tslot-tslot/4} e47={tclk0+47*tslot-tslot/4+thold}
 .param e54={tclk0+54*tslot-tslot/4+2*thold} e63={tclk0+63*tslot-tslot/4+3*thold}
+* ends of the holds at the strobe, read back after the held pass
+Vfinal2 final2_v 0 {e47+thold-1n}
+Rfinal2 final2_v 0 1G
+Vfinal3 final3_v 0 {e63+thold-1n}
+Rfinal3 final3_v 0 1G
 .func held(t0) {min(max(time-t0,0),thold)}
 .func inside(t0) {(time>t0)*(time<t0+thold)}
 
@@ -32,7 +37,7 @@ Bl pd0 0 I = (1 - v(holding))*({iexp}*(step(v(tau)-{texp0}) - step(v(tau)-{texp0
 
 .control
 set num_threads=1
-save v(tslot_v) v(tclk0_v) i(Viout) v(holding)
+save v(tslot_v) v(tclk0_v) v(final2_v) v(final3_v) i(Viout) v(holding)
 
 * at speed
 tran 1n 1.09u 0 1n
@@ -44,9 +49,9 @@ let t = t0 + (32+14)*ts
 set tstrobe2 = "$&t"
 let t = t0 + (48+14)*ts
 set tstrobe3 = "$&t"
-let t = t0 + 47*ts - ts/4 + 2*2e-6 - 1e-9
+let t = v(final2_v)[0]
 set tfinal2 = "$&t"
-let t = t0 + 63*ts - ts/4 + 4*2e-6 - 1e-9
+let t = v(final3_v)[0]
 set tfinal3 = "$&t"
 meas tran iout2 find i(Viout) at=$tstrobe2
 meas tran iout3 find i(Viout) at=$tstrobe3
