@@ -27,11 +27,13 @@ BLOCK_DECKS := $(sort $(wildcard benches/blocks/*.sp benches/blocks/*.spice))
 
 .PHONY: all venv test pytest signoff run blocks clean
 
-all: rtl tables phases
+all: rtl tables phases layout
 
 include mk/rtl.mk
 include mk/phases.mk
 include mk/tables.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 venv: $(VENV_READY)
 
@@ -61,9 +63,12 @@ signoff:
 	if [ -f $(PENDING) ]; then cat $(PENDING); else echo "(no $(PENDING))"; fi; \
 	exit $$status
 
+# Each row's swing, the decision it should get and q, from the bench's own log
 run: all
 	@mkdir -p build/run
 	$(SIGNOFF) sim $(MAIN_CONFIG) function --corner tt | tee build/run/function_tt.log
+	@grep -h '^row [0-9]' build/signoff/channel.sim.function/spec/function/tt/run.log \
+		| tee -a build/run/function_tt.log
 
 # Block characterisation has no runner yet, so this lists the decks and fails.
 blocks:

@@ -1,7 +1,8 @@
 * function: the whole column with its sequencer reads 8 rows against a 1 uA threshold
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
-.param ithr=1u cpd=10f texp=90n tframe={10/(pixel_rate/4e6)*1u}
+* pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
+.param ithr=1u cpd=20f texp=90n tframe={10/(pixel_rate/4e6)*1u}
 
 * swing of each row in V: saturated, dark, then alternately above and below threshold
 * the saturated row stops near 0.15 V and gets no light after its exposure, because ngspice loses convergence where pd crosses ground and the reset device starts to clamp it
@@ -16,6 +17,16 @@ Vdd vdd 0 {vdd}
 .include $ROOT/benches/clock.inc
 Iref iref 0 {ithr}
 Rirefp iref 0 1G
+
+* each row's swing, read back for the report
+Vlight0 lightv0 0 {sw0}
+Vlight1 lightv1 0 {sw1}
+Vlight2 lightv2 0 {sw2}
+Vlight3 lightv3 0 {sw3}
+Vlight4 lightv4 0 {sw4}
+Vlight5 lightv5 0 {sw5}
+Vlight6 lightv6 0 {sw6}
+Vlight7 lightv7 0 {sw7}
 
 * every sequenced pd starts at the reset level, as after the previous frame
 .ic v(pd0)={vdd-1.25} v(pd1)={vdd-1.25} v(pd2)={vdd-1.25} v(pd3)={vdd-1.25}
@@ -45,6 +56,7 @@ Xcol pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9
 .control
 set num_threads=1
 save v(q) v(vdd) v(pd0) v(pd1) v(pd2) i(Viout) v(tslot_v) v(tclk0_v)
+save v(lightv0) v(lightv1) v(lightv2) v(lightv3) v(lightv4) v(lightv5) v(lightv6) v(lightv7)
 tran 1n 4.1u 0 1n
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
@@ -58,7 +70,18 @@ foreach row 0 1 2 3 4 5 6 7
   let bright = qrow gt 0.5*v(vdd)[0]
   let want = 1 - $row + 2*floor($row/2)
   let correct = correct + 1 - abs(bright - want)
-  echo "row $row q_v $&qrow bright $&bright"
+  let light = v(lightv$row)[0]
+  if want eq 1
+    set expected = bright
+  else
+    set expected = dark
+  end
+  if bright eq 1
+    set decided = bright
+  else
+    set decided = dark
+  end
+  echo "row $row swing_v $&light expected $expected q_v $&qrow decided $decided"
 end
 echo "correct = $&correct"
 .endc

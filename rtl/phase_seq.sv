@@ -2,7 +2,9 @@
 // rows are read in order 0 to ROWS-1, after which the frame repeats. A slot and
 // row counter always hold the slot that the next rising edge will present, and
 // every output is a flop loaded from the decode of that slot, so the first edge
-// after reset shows slot 0 of row 0 and no output can glitch.
+// after reset shows slot 0 of row 0 and no output can glitch. The memory samples
+// from slot 15 and the reset node is held from slot 15, so m and r are never left
+// floating between pixels; rrst is also asserted while rst_n is low.
 `timescale 1ns / 1ps
 
 module phase_seq #(
@@ -29,10 +31,10 @@ module phase_seq #(
     // slot decode
     always_comb begin
         select      = next_slot <= 4'd14;
-        sample      = next_slot >= 4'd1 && next_slot <= 4'd5;
+        sample      = next_slot == 4'd15 || next_slot <= 4'd5;
         reset_pixel = next_slot == 4'd7 || next_slot == 4'd8;
         read        = next_slot >= 4'd7 && next_slot <= 4'd14;
-        reset_node  = next_slot >= 4'd9 && next_slot <= 4'd11;
+        reset_node  = next_slot == 4'd15 || next_slot <= 4'd11;
         evaluate    = next_slot == 4'd14;
     end
 
@@ -48,7 +50,7 @@ module phase_seq #(
             smp       <= 1'b0;
             smp_n     <= 1'b1;
             rd        <= 1'b0;
-            rrst      <= 1'b0;
+            rrst      <= 1'b1;
             strobe    <= 1'b0;
         end else begin
             for (int r = 0; r < ROWS; r++) begin

@@ -2,49 +2,55 @@
 .subckt cmem m smp smp_n ibias vdd vss
 
 * pfet bias line, 1 uA
+* XB2 is one unit of J, so the bias line, J, the clamp replica and the vcn feed all take 1 uA a unit
 XB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode biases
-* long narrow diodes put each cascode gate about 0.3 V beyond the cascode's own Vgs
-XB5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XB5 sets J's drain about 0.1 V above its saturation voltage at ss_cold, which leaves JC the rest up to m's full-scale read level
+* XB8 gives M1 about 0.15 V of drain voltage over saturation, so the read level barely moves it
+XB5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB7 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB7 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias source J
 * 10 units, 10 uA: the memory keeps 2 uA or more above a full-scale pixel at ff_cold
-XJ1 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ2 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ3 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ4 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ5 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ6 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ7 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ8 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ9 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ10 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascode: m moves about 0.1 V between sample and read, and J must not follow
-XJC m vcp j vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W/L 2.7 keeps the saturation voltage low for the cascode's headroom. Small units keep the bias line's gate load near 0.5 pF, so pb recovers within a pixel at 1 uA.
+XJ1 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ2 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ3 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ4 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ5 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ6 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ7 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ8 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ9 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJ10 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode: m moves from 0.65 V in the sample to 0.95 V at threshold and 1.25 V at full scale in the read, and J must not follow
+* Wide for a low saturation voltage, 1 um long for gain: J moves under 2.1 nA at threshold light at the seven block corners (cmem_block, schematic)
+XJC m vcp j vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * memory transistor and cascode
-* gm about 50 uS at 6 uA, so 0.4 pF settles in about 9 ns
+* gm about 50 uS at 6 uA, so 0.4 pF settles in about 9 ns; the 2 um cascode holds M1's drain as m moves
 XM1 d vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC m vcn d vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC m vcn d vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * storage
 * 14 um x 14 um, 0.4 pF: kT/C under 5 nA and injection under 2 nA
 XCS vg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * sample switch and dummy
-* the dummy, half the switch's width, takes back the switch's channel charge on the storage side
-XS1 m smp vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the dummy, half the switch's area, takes back the switch's channel charge on the storage side
+* Kept small: their charge mismatch scarcely falls with size, because the kit's small-area factors grow as the area shrinks.
+* Together they give 0.24 to 0.63 nA of sigma (cmem_block, four corners, schematic). The switch is 12 % wider than twice the dummy, which trims the held current by 0.4 nA.
+XS1 m smp vg vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
 XD1 vg smp_n vg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * overrange clamp
 * the wide lvt diode sets the clamp level near 0.3 V, under m's working range, so a saturated pixel cannot drag m and the storage gate to ground
 * the clamp device is a quarter of its replica, which keeps its leakage at m's lowest working level near 1 nA
-XK1 kg pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK1 kg pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK2 kg kg ks vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK3 ks ks vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XK4 vdd kg m vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,8 +4,4 @@ Xvg x vref ibias m loop loop vdd vss vg
 Xmem m smp smp_n ibias vdd vss cmem
 Xout m rd iref r iout ibias vdd vss outmirror
 Xlatch r vrr rrst strobe q vdd vss latch
-
-* estimated wire loads, dropped once the core is extracted
-Cwire_x x vss 5f
-Cwire_m m vss 8f
 .ends core

@@ -10,14 +10,22 @@ XMIP rrstb rrst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMSR vrr rrstb r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: 30 kOhm still settles r within 1 ns, and the least channel charge
 XMSP vrr rrstb rp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XMSR
 
-* replica load: the drains that outmirror hangs on r, held off
-XDNR1 rp vss vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ as the r copy unit
-XDNR2 rp vss vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ as the r copy unit
+* replica load: what outmirror hangs on r, held off
+* The native cascodes on r cannot be held off at 0 V, so the replica uses plain nfets of the same drain.
+XDNR1 rp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drain as the r cascode
+XDNR2 rp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drain as the r cascode
 XDPS1 rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the standing source unit
 XDPS2 rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the standing source unit
 XDPC rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the threshold copy cascode
-* Held off, these fall about 2 fF short of the same devices conducting on r, so an off pfet makes it up.
-XDTRIM rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 2 fF, matches r within 0.4 fF at 1 uA over the four corners
+XDCL vdd vss rp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the low clamp on r
+* Held off, these fall short of the same devices conducting on r, so an off pfet makes it up.
+XDTRIM rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 6 fF, matches r within 1 fF at 1 uA over the corners
+
+* integrating capacitors
+* They halve the transimpedance so that r stays near vrr in the window, and they keep the strobe's
+* kickback small against the signal. Without them a 60 mV input reversed during the kick.
+XCR r vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, about r's own capacitance
+XCRP rp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ matched to XCR
 
 * StrongARM
 XMI1 x1 r tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, 2.4 mV pair sigma

@@ -6,12 +6,15 @@
 XM1 pd rst vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * photodiode
-* n-diffusion in p-well, 2 um x 2 um; with M2's gate about 10 fF on pd
+* n-diffusion in p-well, 2 um x 2 um
 XD1 vss pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 
 * triode readout
-* W/L 1.4 gives about 12 uA/V at Vsd 0.14 V; 0.5 um2 of gate keeps sigma(Vt) near 8 mV, and L 0.6 still leaves the triode window at ss_cold
-XM2 a pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three 1.68 um by 0.4 um in series act as one 1.68 um by 1.2 um: W/L 1.4 for about 12 uA/V at Vsd 0.14 V and 2 um2 of gate for 4.1 mV sigma(Vt)
+* Short series devices keep the threshold of a 0.4 um device. At reset at ss_cold the stack's worst device keeps 51 mV of triode margin, a single 1.2 um device 30 mV (pixel_block, schematic).
+XM2A a2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM2B a3 pd a2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM2C a pd a3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * row switch
 * 2 um wide: about 3 kOhm at ss_cold, 15 mV at a saturated pixel's 5 uA

@@ -11,8 +11,8 @@ XB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 
 * cascode bias
 XB3 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W/L 1/10 puts vcn about 0.25 V above the cascodes' own gate-source voltage
-XB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W/L 1/33 puts n1 and n2 near 0.4 V, so N1 and N2 stay saturated at ff and 85 C while C2 still has room at m's sample level
+XB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * standing bias into x
 * five units, 5 uA against the conveyor's 4 uA: the output sink never drops below 1 uA between pixels
@@ -33,17 +33,19 @@ XPA lpa gb x vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=69.74 p
 
 * conveyor sinks
 * four times the bias diode, 4 uA; gm/ID near 10 against the pair's 27, so they add about 0.3 mV at the input
-XNB gb nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNA lpa nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB nb nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA na nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascodes on vcn: lpa moves with the copy's current and would otherwise move NA's current with it, a CDS gain error near 0.7 %
+* At ss gb sits low and XNBC runs in triode, but it still holds nb within 0.1 V of na.
+XNBC gb vcn nb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAC lpa vcn na vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input sink and copy
-* gm/ID near 8 at 5 uA and 6.4 um2 each: 0.75 % copy sigma with a light loop node
-XN1 n1 lpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2 n2 lpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC1 x vcn n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC2 out vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* loop compensation
-* about 200 fF on the sink gates puts the crossover near 20 MHz, below the pole at x
-XCC lpb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 25.6 um2 each, 0.66 mV sigma(Vt) in strong inversion: 0.5 % copy sigma. Their 0.3 pF of gate is the loop's whole compensation,
+* 11 to 16 MHz crossover and 59 to 63 degrees at the four corners (vg_loop, schematic).
+* The 1 um cascodes hold n2 within 7 mV of n1 while x sits at vref and out at m's level, 0.7 to 1.2 V lower.
+XN1 n1 lpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=6.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2 n2 lpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=6.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1 x vcn n1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC2 out vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends vg

@@ -175,13 +175,13 @@ def test_sequencer_slot_table(tmp_path):
     cycles = 3
     reset, edges = phases.parse_dump(phases.run_dump(cycles * 16, tmp_path))
     assert len(edges) == cycles * 16
-    assert reset == IDLE
+    assert reset == with_level(IDLE, "rrst", 1)
 
     def expected(slot):
         selected = int(slot <= 14)
-        sample = int(1 <= slot <= 5)
+        sample = int(slot == 15 or slot <= 5)
         return (1 - selected, int(slot in (7, 8)), 1 - selected, sample, 1 - sample,
-                int(7 <= slot <= 14), int(9 <= slot <= 11), int(slot == 14))
+                int(7 <= slot <= 14), int(slot == 15 or slot <= 11), int(slot == 14))
 
     for index, levels in enumerate(edges):
         assert levels == expected(index % 16), f"edge {index}"
@@ -189,4 +189,5 @@ def test_sequencer_slot_table(tmp_path):
     include = phases.build_include(reset, edges, cycles)
     assert source_block(include, "strobe")[1] == (
         "+ {tclk0+14*tslot+tshift(14)+0.2n} 0 {tclk0+14*tslot+tshift(14)+0.4n} {vdd}")
-    assert len(source_block(include, "smp")) == 1 + 2 * cycles
+    # one line of header, the first rise, then a fall and a rise each cycle
+    assert len(source_block(include, "smp")) == 2 + 2 * cycles

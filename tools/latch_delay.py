@@ -19,16 +19,17 @@ INTEGRATION_NS = 30.0
 
 # r's nominal capacitance with the replica's load on it, used only to size the test current.
 # The table reports the input difference measured at the strobe.
-NODE_CAPACITANCE = 17.5e-15
+NODE_CAPACITANCE = 40e-15
 
 # Stand-in for what outmirror hangs on r, the same devices as the latch's replica load
 R_LOAD = """\
-XDNR1 r 0 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XDNR2 r 0 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XDNR1 r 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDNR2 r 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDPS1 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPS2 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPC r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XDCL vdd 0 r 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 """
 
 FIGURE_LINE = re.compile(r"^\s*((?:delay|vin)_(?:rise|fall)_\d+)\s*=\s*(\S+)")

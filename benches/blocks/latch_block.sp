@@ -1,5 +1,5 @@
 * latch block: decisions at +/-2 mV and strobe-to-q delay
-.param vin=2m cr=17.5f tint=30n
+.param vin=2m cr=40f tint=30n
 .param iin={vin*cr/tint}
 
 * supply and reference
@@ -8,12 +8,13 @@ Vrr vrrs 0 {vdd-0.55}
 XRV vrrs vrr 0 sky130_fd_pr__res_high_po w=0.6 l=5
 
 * r carries the replica's load, which stands for what outmirror hangs on r
-XDNR1 r 0 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
-XDNR2 r 0 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XDNR1 r 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDNR2 r 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDPS1 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPS2 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPC r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
+XDCL vdd 0 r 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * net current into r over slots 12 and 13: dark to set q, then bright (r falls by vin), then dark
 Iin 0 r pwl(0 0 58n 0 58.2n {iin} 88n {iin} 88.2n 0 308n 0 308.2n {-iin} 338n {-iin} 338.2n 0 558n 0 558.2n {iin} 588n {iin} 588.2n 0)

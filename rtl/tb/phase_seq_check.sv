@@ -36,29 +36,31 @@ module phase_seq_check #(
         return (^{sel_n, rst, colsel_n, smp, smp_n, rd, rrst, strobe}) !== 1'bx;
     endfunction
 
-    function automatic bit all_inactive();
-        return sel_n == '1 && rst == '0 && colsel_n && !smp && smp_n && !rd && !rrst && !strobe;
+    // reset levels: every switch open but the reset node's
+    function automatic bit reset_levels();
+        return sel_n == '1 && rst == '0 && colsel_n && !smp && smp_n && !rd && rrst && !strobe;
     endfunction
 
     // Slot table as {select, smp, rst, rd, rrst, strobe}
     function automatic logic [5:0] table_row(input int slot);
         case (slot)
-            0:       return 6'b100000;
-            1:       return 6'b110000;
-            2:       return 6'b110000;
-            3:       return 6'b110000;
-            4:       return 6'b110000;
-            5:       return 6'b110000;
-            6:       return 6'b100000;
-            7:       return 6'b101100;
-            8:       return 6'b101100;
+            0:       return 6'b110010;
+            1:       return 6'b110010;
+            2:       return 6'b110010;
+            3:       return 6'b110010;
+            4:       return 6'b110010;
+            5:       return 6'b110010;
+            6:       return 6'b100010;
+            7:       return 6'b101110;
+            8:       return 6'b101110;
             9:       return 6'b100110;
             10:      return 6'b100110;
             11:      return 6'b100110;
             12:      return 6'b100100;
             13:      return 6'b100100;
             14:      return 6'b100101;
-            default: return 6'b000000;
+            15:      return 6'b010010;
+            default: return 6'bxxxxxx;
         endcase
     endfunction
 
@@ -86,7 +88,9 @@ module phase_seq_check #(
         check(strobe === want[0], {where, ": strobe"});
     endtask
 
-    // Handover gaps, in whole cycles with neither switch on
+    // Handover gaps, in whole cycles with neither switch on. rd hands m to smp, and
+    // strobe hands r to rrst, at one shared edge: the one that ends the strobe. The
+    // decision is held in the SR latch from that edge, so m and r may then move.
     int last_smp = -100, last_rd = -100, last_sel = -100, last_rrst = -100, last_strobe = -100;
     int was_smp = 0, was_rd = 0, was_sel = 0, was_rrst = 0, was_strobe = 0;
     int smp_to_rd = 0, rd_to_smp = 0, row_to_row = 0, rrst_to_strobe = 0, strobe_to_rrst = 0;
@@ -97,13 +101,16 @@ module phase_seq_check #(
         selected = ROWS - $countones(sel_n);
         check(selected <= 1, $sformatf("%0d rows selected at once", selected));
         check($countones(rst) <= 1, "more than one row in reset");
+        check(!(smp && rd), "smp and rd on together");
+        check(!(rrst && strobe), "rrst and strobe on together");
 
         if (rd && !was_rd) begin
             check(cycle - last_smp - 1 >= 1, $sformatf("smp to rd gap of %0d", cycle - last_smp - 1));
             smp_to_rd++;
         end
-        if (smp && !was_smp && cycle > 16) begin
-            check(cycle - last_rd - 1 >= 1, $sformatf("rd to smp gap of %0d", cycle - last_rd - 1));
+        if (smp && !was_smp && cycle > 0) begin
+            check(cycle - last_rd - 1 >= 1 || (cycle - last_rd == 1 && cycle - last_strobe == 1 && !strobe),
+                  $sformatf("rd to smp gap of %0d away from the strobe's end", cycle - last_rd - 1));
             rd_to_smp++;
         end
         if (selected > 0 && !was_sel && cycle > 0) begin
@@ -114,8 +121,9 @@ module phase_seq_check #(
             check(cycle - last_rrst - 1 >= 1, $sformatf("rrst to strobe gap of %0d", cycle - last_rrst - 1));
             rrst_to_strobe++;
         end
-        if (rrst && !was_rrst && cycle > 16) begin
-            check(cycle - last_strobe - 1 >= 1, $sformatf("strobe to rrst gap of %0d", cycle - last_strobe - 1));
+        if (rrst && !was_rrst && cycle > 0) begin
+            check(cycle - last_strobe == 1 && !strobe,
+                  $sformatf("rrst closed %0d cycles after the strobe's end", cycle - last_strobe - 1));
             strobe_to_rrst++;
         end
 
@@ -135,7 +143,7 @@ module phase_seq_check #(
         @(negedge clk);
         rst_n = 1'b1;
         #(PERIOD / 4);
-        check(known_outputs() && all_inactive(), "outputs moved before the first edge after release");
+        check(known_outputs() && reset_levels(), "outputs moved before the first edge after release");
     endtask
 
     initial begin
@@ -145,7 +153,7 @@ module phase_seq_check #(
         #1 rst_n = 1'b0;
         repeat (4) begin
             @(negedge clk);
-            check(known_outputs() && all_inactive(), "outputs active in reset");
+            check(known_outputs() && reset_levels(), "outputs not at their reset levels in reset");
         end
 
         // frames against the table, sampled a quarter period after each edge
@@ -157,10 +165,10 @@ module phase_seq_check #(
             check_gaps(cycle);
         end
         check(smp_to_rd == PIXELS, $sformatf("%0d smp to rd handovers seen", smp_to_rd));
-        check(rd_to_smp == PIXELS - 1, $sformatf("%0d rd to smp handovers seen", rd_to_smp));
+        check(rd_to_smp == PIXELS, $sformatf("%0d rd to smp handovers seen", rd_to_smp));
         check(row_to_row == PIXELS - 1, $sformatf("%0d row to row handovers seen", row_to_row));
         check(rrst_to_strobe == PIXELS, $sformatf("%0d rrst to strobe handovers seen", rrst_to_strobe));
-        check(strobe_to_rrst == PIXELS - 1, $sformatf("%0d strobe to rrst handovers seen", strobe_to_rrst));
+        check(strobe_to_rrst == PIXELS, $sformatf("%0d strobe to rrst handovers seen", strobe_to_rrst));
 
         // asynchronous reset in the middle of the sample phase
         @(posedge clk);
@@ -168,10 +176,10 @@ module phase_seq_check #(
         #(PERIOD / 4);
         rst_n = 1'b0;
         #1;
-        check(known_outputs() && all_inactive(), "outputs active 1 ns after reset asserted without a clock edge");
+        check(known_outputs() && reset_levels(), "outputs not at their reset levels 1 ns after reset asserted without a clock edge");
         repeat (2) @(posedge clk);
         #(PERIOD / 4);
-        check(known_outputs() && all_inactive(), "outputs active in reset");
+        check(known_outputs() && reset_levels(), "outputs not at their reset levels in reset");
 
         // restart at slot 0 of row 0
         release_reset();
