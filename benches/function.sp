@@ -10,7 +10,6 @@
 
 Vdd vdd 0 {vdd}
 
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/seqdrive8.inc
 .include $ROOT/benches/fixture.inc

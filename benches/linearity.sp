@@ -1,6 +1,5 @@
 * linearity: eight light levels up to full scale, CDS current against the measured photodiode swing
 Vdd vdd 0 {vdd}
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/onerow.inc
@@ -28,7 +27,7 @@ Il0 pd0 0 pwl(0 {icont}
 
 .control
 set num_threads=1
-save v(pd0) i(Viout) @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id] v(tslot_v) v(tclk0_v)
+save v(pd0) i(Viout) v(tslot_v) v(tclk0_v)
 tran 1n 2.34u 0 1n
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
@@ -44,9 +43,5 @@ while cycle < 9
   echo "linpoint $&swing $&icds"
   let cycle = cycle + 1
 end
-let tfull = tclk0 + (16*8 + 6)*tslot
-meas tran imem find @m.xcol.xcore.xmem.xm1.msky130_fd_pr__nfet_01v8[id] at=$&tfull
-let imem_ua = imem*1e6
-echo "imem_ua = $&imem_ua"
 .endc
 .end

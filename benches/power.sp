@@ -1,6 +1,5 @@
 * power: mean power of the supply and every bench bias source over four full-scale pixel cycles
 Vdd vdd 0 {vdd}
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/onerow.inc

@@ -1,6 +1,5 @@
 * settle: dark, full scale, dark at speed, against the same light history with the clock held at the sample and the strobe
 Vdd vdd 0 {vdd}
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/onerow.inc

@@ -1,7 +1,6 @@
 * startup: supply ramp of 10 us, virtual-ground input against vref 2 us later
 Vdd vdd 0 pwl(0 0 10u {vdd})
 
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/onerow.inc

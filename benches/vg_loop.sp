@@ -1,6 +1,10 @@
 * vg_loop: virtual-ground loop gain by Tian's method, with the column and the sampling memory as load
 .param swing=0
 Vdd vdd 0 {vdd}
+* The loop must be opened inside the core, so the virtual ground and the memory run from their
+* schematics here, with the wiring that extraction finds on x and m.
+.include $ROOT/spice/vg.spice
+.include $ROOT/spice/cmem.spice
 .include $ROOT/benches/fixture.inc
 .param tclk0=10n tslot=15.625n
 
@@ -57,8 +61,8 @@ Iprobe 0 lpb dc 0 ac 0
 
 * next stage: the memory in its sample phase
 Xmem m vdd 0 ibias vdd 0 cmem
-Cwire_m m 0 8f
-Cwire_x x 0 5f
+Cwire_m m 0 20f
+Cwire_x x 0 34f
 
 .control
 set num_threads=1

@@ -34,10 +34,11 @@ Plan review
      - A memory bias of 8 uA is below the input branch at ff_cold full scale,
        so the memory cuts off and the transfer clips.
      - serious
-     - J is 12 uA. With the readout sized here, the virtual ground's copy
-       carries at most about 6 uA at ff_cold full scale, so the memory keeps
-       about 6 uA.
-     - ``linearity`` prints ``imem_ua`` at full scale at every corner
+     - J is 12 uA, later 10 uA to meet the power row. With the readout
+       sized here, the virtual ground's copy carries at most about 6 uA at
+       ff_cold full scale, so the memory keeps about 3.6 uA.
+     - ``cmem_block`` prints the memory's error and saturation margin at
+       full scale at every corner
    * - R2
      - A saturated pixel pulls m and the storage gate near ground, and the
        next pixel's sample is about 120 nA short.
@@ -166,7 +167,110 @@ Second reading
        configuration judges schematics, so a layout fault could not block a
        release.
      - serious
-     - The drawn core gets its own analog configuration with DRC, LVS and
-       extraction. Until it exists, the core layout stands in signoff/pending
-       and the two rows are reported as schematic figures.
-     - not built yet (signoff/pending)
+     - The drawn core has its own analog configuration with DRC, LVS and
+       extraction, and the channel's configuration simulates the core from
+       its GDS.
+     - ``signoff/core.toml``, every row of ``signoff/channel.toml``
+
+Review of the first build
+-------------------------
+
+The first complete channel was read and run at tt, ss_hot and ff_cold, with
+the mismatch run split stage by stage and the settle bench probed at each
+stage. These are its cases. The fix is what the design took; the last column
+names the bench or run that shows it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - r is free from slot 12 to slot 8 of the next pixel and runs to a
+       rail after each strobe. The threshold copy leaves saturation and its
+       12 pF gate line swings, so the copy reads 1.26 to 1.30 uA at 1 uA of
+       iref, and every decision of the mismatch run is wrong.
+     - serious
+     - rrst in slots 15 and 0 to 11, and asserted while rst_n is low. The
+       sequencer's self-check holds the new table and checks that strobe
+       hands r to rrst at the edge that ends the strobe.
+     - ``rtl-check``, ``tests/test_phases.py``, ``decide_yield``,
+       ``mc_split`` (``thr_copy_na``)
+   * - L2
+     - In the window r swings from vrr to 0.27 V or 1.76 V. The r copy units
+       go into triode below about 0.6 V and the threshold copy drops out
+       above 1.49 V, so linearity reads 4.13 % at ff_cold.
+     - serious
+     - Every output unit carries a native cascode gated from od, so its
+       drain stays about 0.65 V above its source wherever r is. A stack of
+       four native nfets gated from vrr clamps r's low side (an identical
+       stack sits on rp), and a diode-side twin of the copy cascode gives
+       both sides of the threshold mirror the same drain voltage.
+     - ``linearity`` at every corner, ``outmirror_window``
+   * - L3
+     - m floats in slots 15 and 0, J loses its cascode, and the memory
+       stores J's recovery: most of the 70.6 nA of settling at ss_hot.
+     - serious
+     - smp in slots 15 and 0 to 5, so the memory holds m between reads. rd
+       hands m to smp at the edge that ends the strobe, when the decision
+       is already held in the SR latch.
+     - ``settle``, ``rtl-check``
+   * - L4
+     - The virtual ground's sink and copy have 0.12 V of drain against a
+       0.115 V saturation voltage at ff_cold, and the cascodes' mismatch
+       moves the copy by 5.7 nA/mV (20 nA sigma).
+     - serious
+     - N1 and N2 at 4 um by 6.4 um with vcn about 0.45 V above the
+       cascodes' own gate voltage, and cascodes on the conveyor sinks. The
+       compensation capacitor went, because the larger sink gates carry it.
+     - ``vg_block``, ``vg_loop`` at every corner, ``mc_split``
+   * - L5
+     - The readout's 8.2 mV threshold sigma acts through the triode
+       slope's curvature, 12.4 nA at ff_cold.
+     - serious
+     - Readout of three 1.68 um by 0.4 um pfets in series (W/L 1.4, 2 um2
+       of gate), which keeps 51 mV of triode margin at reset at ss_cold
+       where one 1.2 um device keeps 30 mV. pd now holds about 20 fF and
+       the benches set their light from that.
+     - ``pixel_block``, ``linearity`` at ss_cold, ``mc_split``
+   * - L6
+     - Output units of 2.8 um2 give 12.1 nA at ff_cold, and the minimum
+       memory dummy 6.7 nA.
+     - serious
+     - The memory's dummy is 0.45 um by 0.17 um against a 0.94 um switch,
+       which balances the switch's charge at 1.62 V and 1.98 V (memory stage
+       within 3 nA in the channel at seven corners, 1.4 to 2.1 nA of sigma).
+       Larger output units slowed od past the read window (50 ns), so the
+       units stay at 2.8 um2 and the output mirror is still the largest
+       mismatch term. Open: offset_sigma in signoff/pending.
+     - ``mc`` and ``mc_split`` (``offset_out_na``), ``cmem_block``
+   * - L7
+     - Systematic CDS error of -30 nA at tt and -69 nA at ff_cold: J moves
+       with m, the copies sit at another drain voltage than the diode, od
+       still falls in the window.
+     - serious
+     - J of ten 4 um by 1.5 um units under a 32 um by 1 um cascode, XMC
+       2 um long, the output copies cascoded from od. The schematic core is
+       within 6 nA at every corner (``mc_split``). The extracted core reads
+       18 to 59 nA low, because the output diode does not settle with the
+       layout's wiring. Open: decide_yield in signoff/pending.
+     - ``sys_na`` of ``mc`` per corner, ``cmem_block``
+   * - L8
+     - i(Viout) alternates from step to step, settle read single points,
+       pd leaks into the held final value, and one sample moved 6 nA with
+       reltol.
+     - moderate
+     - Every bench reads window averages. settle corrects its held final
+       value by pd's own swing at the held full-scale gain (the pixel's
+       current would carry x's settling too). mc runs at reltol 1e-4.
+     - ``settle``, ``mc``
+   * - L9
+     - ``make run`` printed only the count of right decisions.
+     - minor
+     - ``make run`` prints each row's swing, the decision it should get, q
+       and the decision made.
+     - ``make run``

@@ -69,77 +69,78 @@ limit and the systematic line is already over its 15 nA.
 Measured
 --------
 
-The ``mc`` bench of ``make test`` (``signoff run``, 40 fixed-seed samples,
-schematic) gave an offset sigma of 22.7 nA at tt, 16.0 nA at ss_hot,
-28.4 nA at ss_cold and 39.1 nA at ff_cold. That is above both the hand
-estimate and the 20 nA of the specification, so some term is larger than
-its estimate; the run does not say which. The per-block mismatch runs that
-would split it (virtual-ground offset and copy, memory injection) are not
-built yet. The decisions of the same runs are all wrong because of the
-threshold-copy error described in doc/failures.rst, so they say nothing
-about the budget yet.
+``mc`` now runs on the extracted core, where the devices carry the
+extractor's names, so it splits each sample's offset into the pixel's own
+share (read at its row switch) and the core's. The full split by stage comes
+from ``mc_split`` (benches/blocks/mc_split.sp), the same passes on the
+schematic core. Each stage is read from device currents in the same run: the
+pixel's own difference, the virtual ground's copy into m against it, the
+current that the memory hands to the output diode against the copy, and iout
+against that current. The four parts add to the bench's own offset_na
+exactly, because each is the difference of two neighbours.
 
-Readout mobility form
----------------------
-
-The technique's pixel equations assume a triode readout with mobility
-degraded as mu0 / (1 + U0 (Vsg - |Vt|) + U1 (Vsg - |Vt|)^2) (Linear Current
-Mode Imager with Low Fix Pattern Noise, section 3.2, equation 4). We fitted
-it afresh for the readout device (pfet_01v8, 0.84 um by 0.6 um) from ngspice
-sweeps at a drain-source voltage of 0.14 V (``python3 tools/u0u1_fit.py``,
-schematic, single device).
+The table holds ``signoff sim benches/blocks/blocks.toml mc_split --corner C
+--samples 8`` (seeds 1 to 8, schematic). Eight samples put the sigmas within
+about 25 %. The systematic line is the nominal pass's CDS output against the
+pixel's own difference, in nA.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
 
-   * - Corner and range
-     - beta (uA/V2)
-     - abs(Vt) (V)
-     - U0 (1/V)
-     - U1 (1/V2)
-     - rms error
-   * - tt, abs(Vt) + 0.1 V to 1.6 V
-     - 55.1
-     - 0.877
-     - -1.08
-     - 0.877
-     - 0.80 %
-   * - ss_cold, same range
-     - 59.4
-     - 0.980
-     - -1.22
-     - 1.12
-     - 0.66 %
-   * - ff_cold, same range
-     - 69.9
-     - 0.952
-     - -1.14
-     - 1.03
-     - 0.71 %
-   * - tt, 1.2 V to 1.5 V (the working range)
-     - 81.5
-     - 0.912
-     - -0.294
-     - 0.304
-     - 0.009 %
+   * - Corner
+     - Total sigma
+     - Pixel
+     - Virtual ground
+     - Memory
+     - Output mirror
+     - Systematic
+     - Threshold copy (nA at 1 uA)
+   * - tt
+     - 12.5
+     - 7.1
+     - 2.4
+     - 4.5
+     - 12.9
+     - 0.2
+     - 996.7
+   * - ss_hot
+     - 11.3
+     - 4.2
+     - 1.5
+     - 2.5
+     - 11.1
+     - -1.7
+     - 955.0
+   * - ss_cold
+     - 11.1
+     - 5.7
+     - 4.0
+     - 3.0
+     - 12.4
+     - -1.5
+     - 999.9
+   * - ff_cold
+     - 15.8
+     - 5.9
+     - 3.8
+     - 3.8
+     - 15.1
+     - 5.1
+     - 1016.2
 
-U0 comes out negative at every corner, unlike the paper's 0.245 1/V. Near
-threshold the kit's model rises faster than the square-law triode form, and
-the fit pays for it with a negative U0 and a larger U1. Over the range where
-the readout works (Vsg of 1.25 V at reset to about 1.45 V at full scale) the
-form fits to 0.01 %, so the model uses the working-range fit.
+The stage sigmas do not add as squares to the total, because a stage's share
+is the difference of two neighbours and neighbours correlate: the virtual
+ground's input offset, for one, moves the pixel's current through x and
+shows in the pixel's share. The output mirror is the largest term at every
+corner. Its units (2.8 um2) give 5.4 to 6.1 nA each at ff_cold, four in the
+iout path, and larger units slow the output diode past the read window
+(doc/failures.rst, Larger output units). The pixel's share holds the
+virtual ground's input offset acting on the readout's 0.15 V of drain
+voltage, about 7 nA at tt, besides the readout stack's own 2 to 3 nA.
 
-.. image:: img/u0u1_fit.png
-
-Estimates outside the simulated budget
---------------------------------------
-
-Gain-factor mismatch of the readout does not cancel in CDS. With a typical
-A_beta of about 1 % um for a thin-oxide pfet, the 0.5 um2 readout has about
-1.4 %, or 14 nA at the threshold. The kit cannot simulate it, so no row sees
-it. It is the largest single term of the real budget, and the readout's
-area is where it would be bought back.
-
-kTC noise of the memory is an estimate as well: 0.4 pF gives 100 uV rms on
-the storage gate, about 5 nA rms at a gm of 50 uS. ngspice's devices are
-silent in transient, so no mismatch run contains it.
+On the schematic the systematic error is within 6 nA at every corner. On the
+extracted core it is not: the layout adds about 35 fF on od and 20 fF on m,
+and the output diode, at about 27 ns with the schematic's load at ss_hot,
+no longer settles inside the window. The figures of the extracted core are in
+the README's table of results.

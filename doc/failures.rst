@@ -26,6 +26,22 @@ Conveyor sinks at an eighth of their current
    about 0.13 uA. Fix: the sinks take their gate from a diode of their own
    length.
 
+Sink and copy larger, conveyor sinks left bare
+   With N1 and N2 at 4 um by 6.4 um and vcn raised about 0.2 V, the CDS
+   error read -8 to -10 nA, because lpa moves with the copy's current and
+   moved NA's current with it. Fix: cascodes on NA and NB from vcn.
+
+Compensation capacitor kept
+   With the 200 fF on lpb and the larger sink gates, the loop crossed over
+   at only 7.8 to 10 MHz, too slow for the sample. Fix: the capacitor went,
+   and the sink gates carry the compensation (59 to 62 degrees, 11 to
+   16 MHz, ``vg_loop``).
+
+Cascode bias diodes too long or cascodes too long
+   C1 and C2 at 2 um left N1 5 mV of margin and -6.8 nA of copy error at
+   ff_hot_low, and the vcn diode at 16 um left C2 24 mV at ss_hot. Fix: C1
+   and C2 at 1 um, the vcn diode at 14 um.
+
 Current memory
 --------------
 
@@ -36,6 +52,18 @@ Overrange clamp leaked into m
    nfet_01v8_lvt diode sets the level near 0.3 V and the clamp device is a
    quarter of its replica. The leakage is now 1.3 to 5.4 nA at 0.58 V over
    the corners.
+
+J units too large for the bias line
+   J units of 8 um by 3 um put about 1.7 pF on pb, which had not settled two
+   cycles after the bench's start. J moved 16 nA between sample and read in
+   settle's cycle 2 (24.2 nA). Fix: 4 um by 1.5 um units. A 24 um J cascode
+   with a 0.55 um vcp diode still lost 31 nA at full scale at ss_hot. Fix:
+   32 um, and 0.7 um for the diode (-15.8 nA, open).
+
+Memory cascode bias too low
+   The vcn diode XB8 at 12 um left XMC 15 mV of margin at ss_hot, and
+   changing XB2 without XB7 left the vcn current off and M1 55 mV. Fix: XB8
+   at 7 um, and XB2, XB7, XK1 and J of one unit.
 
 Output mirror and latch
 -----------------------
@@ -50,7 +78,7 @@ SR latch biased the decision by its own state
    the previous q by more than 3 mV. Fix: inverters after the StrongARM and a
    NOR latch.
 
-Threshold copy raised after the reset node reaches a rail (open)
+Threshold copy raised after the reset node reaches a rail
    In the mismatch bench at tt the latch read dark with iref 60 nA under the
    pixel's own difference, and 0.8 uA to 1.2 uA of iref moved r by only
    40 mV in slots 12 and 13. After a decision, r integrates up to the rail,
@@ -58,8 +86,42 @@ Threshold copy raised after the reset node reaches a rail (open)
    kicks the threshold mirror's gate node, which holds about 12 pF and takes
    about 1 us to recover. The copy into r then gives about 1.5 uA at 1 uA of
    iref. The same error makes the ``function`` bench read a 0.7 uA row as
-   bright at ff_cold. A clamp on r, or r held at vrr outside slots 12 to 14,
-   is the fix; neither is built yet.
+   bright at ff_cold. Fix: rrst in slots 15 and 0 to 11 and while rst_n is
+   low, so r is free only in the window.
+
+Larger output units
+   Units of 11.2 um2 (2.8 um by 4 um, lvt self-cascodes) gave od a 50 ns
+   time constant at tt and -280 nA at the first read. The units' gates set
+   od's capacitance. Fix: none found inside m's 1.27 V ceiling, so the units
+   stay at 2.8 um2 and the output mirror's mismatch stays the largest term.
+
+Lvt self-cascodes on the output units
+   With lvt cascodes of 1 um by 0.25 um, the units kept only 0.08 to 0.10 V
+   of drain voltage, and each cascode added 2.4 nA of mismatch. Fix: native
+   nfet_03v3_nvt cascodes gated from od, which leave 0.65 V and add 0.1 to
+   0.2 nA each.
+
+Kickback reversed a 68 mV decision
+   With a low clamp on r and the replica matched within 0.5 fF, the strobe's
+   kickback moved r and rp about 0.5 V and reversed a -60 nA pixel at tt. The
+   first build had passed only because r carried 3.4 fF more than rp. Fix:
+   20 fF MIM capacitors on r and rp.
+
+Clamp on r gated from od
+   The low clamp on r, an lvt follower with its gate on od, coupled r's swing
+   in the window into od: iout fell 35 nA below the memory's current by the
+   end of a threshold read at ff_cold, and settling at ss_hot read 41.5 nA.
+   Fix: the clamp is a stack of four native nfets gated from vrr in the
+   latch, matched on rp, and the iout standing current is steered into od
+   while rd is open, so od waits at its standing level. Settling on the
+   schematic is now 25.9 nA, and 65.9 nA on the extracted core (open). An lvt
+   clamp gated from vrr let r fall to 0.52 V, where the r units go into
+   triode, and one native device held r at vrr and read every pixel bright.
+
+Read window shortened to one slot
+   Holding r through slot 12 halved r's swing and cut settling at ss_hot from
+   41.5 to 35 nA, but at ff 1.62 V 85 C one of four mismatch samples decided
+   right (0.25). Fix: reverted, the window stays at slots 12 and 13.
 
 Pixel
 -----
@@ -70,6 +132,56 @@ Readout threshold mismatch did not cancel at ss_cold
    threshold light. With 16 mV of threshold sigma on a 0.13 um2 gate, that is
    about 14 nA of CDS error. Fix: 0.84 um by 0.6 um (8 mV sigma) and the
    reset level at vdd - 1.25 V, where the slope changes by under 0.4 uA/V.
+
+Readout of one long device
+   One 1.68 um by 1.2 um readout left 30 mV of triode margin at reset at
+   ss_cold, because the pfet's threshold rises with length. Two 0.6 um
+   devices in series left 49 mV. Fix: three 0.4 um devices in series
+   (51 mV), the same W/L and gate area.
+
+Layout
+------
+
+Long devices drawn flat
+   The first floorplan drew long devices flat (stacks 41 um wide, a core
+   378 um wide) with every met4 joint at the far right. That put 101 fF
+   between q and s2 and 47 fF between q and qb, and the extracted latch sat
+   at q = 1.49 V. Fix: devices of L 15 um or more are drawn vertical, and
+   each joint sits beside its net's stubs.
+
+Diffusion far from a tap
+   Magic's LU.2 and LU.3 flagged diffusion more than 15 um from a tap on the
+   41 um stacks and the capacitor row. Fix: full-height taps at least every
+   12 um in each row.
+
+Unrouted terminals and merged vias
+   via1 on terminals that carry no route had no met2 over it (m2.4_a, Magic
+   met2.5), and a rail via 0.125 um from an end tap's via merged with it
+   (via2.1a_b). Fix: a met2 pad on every via1, and rail vias aligned with
+   the taps'.
+
+Taps of the resistor row came out n-type
+   The resistor row fell through to nsdm, so its taps were n-taps in the
+   substrate (diff/tap.10). Fix: psdm in every row but the pfet rows.
+
+Capacitor top plates too close
+   XCR's top-plate island came within Magic's capm.11 (1.34 um) and
+   KLayout's capm.2b_a of XCRP. Fix: a 1.4 um margin around every capacitor.
+
+Two nets on one track
+   Sharing a track between the two rows of a channel put two nets on one
+   track (via2.1a_b, met2.2), and once mended it moved m and od to the middle
+   of tall channels. Fix: one track a net and a row.
+
+Extracted core decides dark at +60 nA (open)
+   On the extracted core, ``core_read`` reads both pixels at +60 nA dark at
+   tt, ss_hot and ff_cold, while the schematic reads all four right. The
+   layout adds about 35 fF on od, 20 fF on m, 35 fF on r and 30 fF on rp. In
+   the schematic, 23 fF on m or 35 fF on od each cost about 1 nA a fF of
+   iout in the window, and both together turn every read dark. The wiring on
+   m and od was cut from 58 and 67 fF to 20 and 35 fF by drawing long
+   devices vertical, sharing source and drain channels between mirrored rows,
+   and giving high-impedance nets the nearest tracks.
 
 Tools
 -----
@@ -155,4 +267,38 @@ Simulator limits met by the sequencer drive
    corner with a timestep too small. Icarus 13's ``$isunknown`` returns 1
    for a known concatenation, so the self-check tests for X with an XOR
    reduction.
+
+Pixel reset shortened to one slot
+   With rst in slot 7 alone, so that od had one slot more after the reset,
+   settling at ss_hot moved from 41.5 to 49.7 nA and the memory stage's
+   systematic error at ff_cold did not move. A probe in the same run showed
+   the memory side settled within 2 nA and iout 50 nA short, pulled by r's
+   own swing in the window. On the extracted core the same change moved the
+   nominal CDS error at tt, 1.62 V and -20 C from -52 to -72 nA, because the
+   output diode's transient starts when rst and rd rise in slot 7, and the
+   reset's release then falls nearer the window. Fix: reverted to slots 7
+   and 8.
+
+Reset and read a slot earlier
+   With the sample ending at slot 4, the reset in slots 6 and 7 and rd from
+   slot 6, the output diode had six slots before the window instead of five.
+   The nominal CDS error on the extracted core at tt, 1.62 V and -20 C moved
+   only from -52 to -42 nA, and the sample lost a slot. Fix: none, reverted.
+   The error is the output diode's settling with the layout's wiring, and
+   it stays open (signoff/pending, decide_yield and settling).
+
+Settle's final value corrected by the pixel's current
+   The first correction of the held final value used the change of the
+   pixel's row-switch current between the passes. It moved the figure by
+   -180 nA at ss_hot, because the pixel's current at the end of an at-speed
+   sample also carries x's settling. Fix: the correction is pd's own swing
+   difference times the held full-scale gain (0.6 nA full, 6.5 nA dark at
+   ss_hot).
+
+Device names lost in the extracted core
+   The stage split of the mismatch bench read device currents by instance
+   name, and the extracted core names its devices X0 to X143, so every
+   measure failed there. Fix: on the extracted core ``mc`` splits the offset
+   into the pixel's share and the core's, and ``mc_split`` runs the same
+   passes on the schematic core with the full split.
 

@@ -1,7 +1,8 @@
 # Block benches at the crossings of the specification's ranges, outside CI
 #
 # Every run's output goes into doc/crossings.rst as signoff printed it, misses
-# included. The target fails if any run could not be made, after writing the rest.
+# included. After writing them all, the target fails if any run missed a row or
+# could not be made.
 
 CROSSINGS_CONFIG := benches/blocks/blocks.toml
 CROSSINGS_CORNERS := ss_cold ff_hot_low ff_passive_high ss_passive_low
@@ -39,8 +40,9 @@ crossings: all
 		printf '\n%s\n%s\n' "$$bench" "$$(echo "$$bench" | sed 's/./-/g')" >> build/crossings/crossings.rst; \
 		for corner in $(CROSSINGS_CORNERS); do \
 			echo "== $$bench at $$corner"; \
-			$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-			code=$$?; \
+			code=0; \
+			$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+				|| code=$$?; \
 			cat build/crossings/$$bench.$$corner.log; \
 			[ $$code -eq 0 ] || status=1; \
 			{ \

@@ -37,15 +37,15 @@ XM1 d vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC m vcn d vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * storage
-* 14 um x 14 um, 0.4 pF: kT/C under 5 nA and injection under 2 nA
+* 14 um x 14 um, 0.4 pF: kT/C under 5 nA
 XCS vg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * sample switch and dummy
-* the dummy, half the switch's area, takes back the switch's channel charge on the storage side
-* Kept small: their charge mismatch scarcely falls with size, because the kit's small-area factors grow as the area shrinks.
-* Together they give 0.24 to 0.63 nA of sigma (cmem_block, four corners, schematic). The switch is 12 % wider than twice the dummy, which trims the held current by 0.4 nA.
-XS1 m smp vg vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
-XD1 vg smp_n vg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* smp_n rises about 40 ps before smp falls, so the dummy draws its charge from vg and m together while the switch is still on.
+* The dummy is therefore more than half the switch. Its width sets the overlap charge and its length the channel charge,
+* and the two together balance the switch at 1.62 V and at 1.98 V.
+XS1 m smp vg vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ near minimum: charge mismatch grows with area at this size
+XD1 vg smp_n vg vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.17 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ balances the switch within 3 nA at the seven corners
 
 * overrange clamp
 * the wide lvt diode sets the clamp level near 0.3 V, under m's working range, so a saturated pixel cannot drag m and the storage gate to ground

@@ -17,9 +17,21 @@ XDNR2 rp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XDPS1 rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the standing source unit
 XDPS2 rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the standing source unit
 XDPC rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the threshold copy cascode
-XDCL vdd vss rp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the low clamp on r
 * Held off, these fall short of the same devices conducting on r, so an off pfet makes it up.
 XDTRIM rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 6 fF, matches r within 1 fF at 1 uA over the corners
+
+* low clamps
+* A bright pixel or the strobe's kick pulls r down until this follower from vrr takes over, so the r copy
+* keeps drain voltage. Its gate is on vrr and not on od, because r's motion in the window would
+* otherwise reach iout through the gate. The twin on rp keeps the two nodes alike.
+XMCL1 vdd vrr cl1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack of four natives, 1 nA at 70 mV and 1 uA at 0.47 V below vrr at ss_hot
+XMCL2 cl1 vrr cl2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+XMCL3 cl2 vrr cl3 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+XMCL4 cl3 vrr r vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack
+XMCP1 vdd vrr cp1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to the clamp on r
+XMCP2 cp1 vrr cp2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched
+XMCP3 cp2 vrr cp3 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched
+XMCP4 cp3 vrr rp vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched
 
 * integrating capacitors
 * They halve the transimpedance so that r stays near vrr in the window, and they keep the strobe's

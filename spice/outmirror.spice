@@ -27,11 +27,6 @@ XKR2 r od ar vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XMD2 ad od sd vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ unit
 XKD2 od od ad vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode
 
-* low clamp on r
-* A bright pixel pulls r down until this follower from od takes over. Its level tracks od, so r stops
-* where the r copy still has drain voltage at any corner and signal, and od never feeds a triode copy.
-XMCL vdd od r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8 takes 1 uA about 0.6 V below od, and is off near vrr
-
 * degeneration, 160 kOhm a leg in two segments, placed D R I I R D
 XRD1 sd rdm vss sky130_fd_pr__res_high_po w=0.6 l=145 $ 80 kOhm segment, width for 0.15 % leg matching
 XRR1 sr rrm vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
@@ -50,8 +45,16 @@ XMS1 od pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 XMS2 od pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XMSR1 r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XMSR2 r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XMSI1 iout pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XMSI2 iout pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMSI1 istand pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XMSI2 istand pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+
+* iout standing current steering
+* While rd is open the iout standing current goes into od, so od waits at the level of 0.5 uA of
+* CDS current rather than at dark. The first half of the read's step is then already taken, which
+* keeps a pixel near threshold settled with the layout's wiring on od. Steering the r standing current
+* as well would start od at threshold but leaves a dark pixel 30 nA high at ss_hot.
+XMSII istand rdb iout vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, passes 0.5 uA at a few mV
+XMSIO istand rd od vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * threshold mirror, six stacks of two a side, placed T C T C T C C T C T C T
 * W/L of 0.45 keeps iref above 0.19 V at 2 uA and ss_cold, and 720 um2 a side gives 3 nA.

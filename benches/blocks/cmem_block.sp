@@ -115,8 +115,8 @@ foreach pass $passes
   set names = ( thr full )
   set kk = 1
   repeat 2
-    let a = floor(($tp0 + $kk*16*$tslot + 6.5*$tslot)/$step)
-    let b = floor(($tp0 + $kk*16*$tslot + 7*$tslot)/$step)
+    let a = floor(($tp0 + $kk*16*$tslot + 5.5*$tslot)/$step)
+    let b = floor(($tp0 + $kk*16*$tslot + 6*$tslot)/$step)
     let c = floor(($tp0 + $kk*16*$tslot + 13*$tslot)/$step)
     let d = floor(($tp0 + $kk*16*$tslot + 15*$tslot)/$step)
     set nm = $names[$kk]

@@ -29,45 +29,66 @@ pixel rate (64 MHz at 4 Mpixel/s).
 
 ## Results
 
-The table holds the specification's rows as the CI run of `make test`
-measured them. Every figure comes from the transistor-level schematic in
-ngspice; no block is drawn or extracted yet, and the real-number model does
-not exist yet. A row that is not met, or whose part is not built, stands in
-`signoff/pending` with its reason.
+The table holds the specification's rows as `signoff run
+signoff/channel.toml` measured them (fixed seeds 1 to 40 for the mismatch
+rows). The core (virtual ground, memory, output mirror and latch) is drawn by
+`layout/core.py`, and every channel row simulates it from its GDS as Magic
+extracts it, with capacitance; the pixels and the column switch stay
+schematic. signoff's own wording says "on the schematic" for these rows,
+because some cells of the netlist are schematic. The virtual ground's loop
+must be opened inside the core, so `vg_loop` runs the virtual ground and the
+memory from their schematics with the wiring that extraction finds on x and
+m. The real-number model does not exist yet. A row that is not met, or whose
+part is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst value | Where | Status | Source |
 |---|---|---|---|---|---|
-| function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met | schematic |
-| function (every corner) | at least 8 | 7 | ff_cold | pending | schematic |
-| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 39.1 nA | ff_cold | pending (22.7 at tt) | schematic |
-| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | every condition | pending | schematic |
-| settling (4 Mpixel/s) | at most 20 nA | 70.6 nA | ss_hot | pending | schematic |
-| linearity | at most 4 % | 4.68 % | ff_cold | pending (3.05 % at tt) | schematic |
-| vg_phase_margin | at least 45 deg | 52.0 deg | ff_cold | met | schematic |
-| power (full scale, 4 Mpixel/s) | at most 70 uW | 66.7 uW | tt | met | schematic |
-| startup (x against vref after the ramp) | at most 10 mV | 1.4 mV | ss_cold | met | schematic |
+| function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met | extracted core |
+| function (every corner) | at least 8 | 8 | every corner | met | extracted core |
+| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 23.9 nA | ff_cold | pending (18.0 tt, 12.9 ss_hot, 19.1 ss_cold) | extracted core |
+| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | tt, -20 C | pending (0.2 at best, ff_cold 85 C) | extracted core |
+| settling (4 Mpixel/s) | at most 20 nA | 65.9 nA | ss_hot | pending (25.9 nA on the schematic) | extracted core |
+| linearity | at most 4 % | 2.30 % | ss_cold | met | extracted core |
+| vg_phase_margin | at least 45 deg | 58.1 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
+| power (full scale, 4 Mpixel/s) | at most 70 uW | 68.8 uW | tt | met | extracted core |
+| startup (x against vref after the ramp) | at most 10 mV | 0.86 mV | ss_cold | met | extracted core |
 | model_agreement | at most 2 % | | | not built |  |
 | logic_bench, logic_reset | 0 | | | not built |  |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | not built |  |
-| offset_sigma_stretch (stretch) | at most 10 nA | 39.1 nA | ff_cold | missed | schematic |
-| settling_8mps (stretch) | at most 20 nA | 103 nA | ss_hot | missed | schematic |
+| offset_sigma_stretch (stretch) | at most 10 nA | 23.9 nA | ff_cold | missed | extracted core |
+| settling_8mps (stretch) | at most 20 nA | 529 nA | ss_hot | missed | extracted core |
 
-Figures are from `signoff run signoff/channel.toml` in `make test` (fixed
-seeds 1 to 40 for the mismatch rows), on the schematic. The planted fault
-(`tests/faults/memory_switch_phase.patch`) fails `function_typical`, as it
-must. The reasons for each pending row are in `signoff/pending`, and the
-design failures met on the way are in `doc/failures.rst`.
+The drawn core (`signoff run signoff/core.toml`) is 165 um by 251 um
+(41,438 um2). It has no DRC error in KLayout's deck or in Magic's rules, and
+LVS matches. Its own row, `core_read` (four pixels at 60 nA either side of
+a 1 uA threshold), reads 2 of 4 at tt, ss_hot and ff_cold on the extracted
+core and 4 of 4 on the schematic. The planted layout fault
+(`tests/faults/layout_iout_unit.patch`, one iout unit's drain on r) is
+caught by LVS, and the planted circuit fault
+(`tests/faults/memory_switch_phase.patch`) fails `function_typical`.
+
+The open rows share one cause. The layout adds about 35 fF of wiring on the
+output diode's node od and 20 fF on m, and the degenerated output diode no
+longer settles within the read window, so the CDS output reads 18 to 59 nA
+low in the nominal passes. On the schematic core the same error is within
+6 nA at every corner, and the mismatch split by stage is in
+`doc/error_budget.rst`. The design failures met on the way, with every
+attempt at the open rows, are in `doc/failures.rst`. `doc/crossings.rst`
+holds the block benches at the crossings of the ranges.
 
 ## Using it
 
 ```
-make run     # the whole column with its sequencer at tt, and its decisions
-make test    # build, pytest, then signoff run on every configuration in signoff/
+make run        # the whole column with its sequencer at tt, each row's light, expected decision and q
+make test       # build, pytest, then signoff run on every configuration in signoff/
+make layout     # build/gds/core.gds from layout/core.py and the block netlists
+make crossings  # each block's bench at the crossings of the ranges, into doc/crossings.rst
 ```
 
 `make` alone builds the sequencer for ngspice's d_cosim, the recorded
-sequencer edges for the one-row benches, and the gm/ID and U0/U1 tables under
-`build/`. `make plots` rewrites the committed plots in `doc/img/`.
+sequencer edges for the one-row benches, the gm/ID and U0/U1 tables and the
+core's GDS under `build/`. `make plots` rewrites the committed plots in
+`doc/img/`, and `make layout-plot` the picture of the core.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, and the tools it drives (ngspice 45 with d_cosim, Icarus Verilog,
@@ -89,13 +110,14 @@ fault 72 s. On a 2-core machine expect about four times the signoff part.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file (pixel, colsw, vg, cmem, outmirror, latch) and the levels above (core, column) |
+| `spice/` | one block a file (pixel, colsw, vg, cmem, outmirror, latch) and the levels above (core, column); spice/core.spice is the drawn core's LVS schematic |
+| `layout/` | the gdstk script that draws the core, and the script that plots it |
 | `rtl/` | the phase sequencer and its Icarus self-check |
-| `benches/` | the ngspice benches that the specification's rows name, their shared fixture, and block decks |
+| `benches/` | the ngspice benches that the specification's rows name, their shared fixture, the core's own bench, and the block benches with their configuration (`benches/blocks/blocks.toml`, not run by CI) |
 | `tools/` | gm/ID tables, the U0/U1 fit, the sequencer edge recorder, and the measurement code of the bench post-scripts |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the channel's configuration with its locked limits, the drawn core's configuration, and the pending list |
 | `tests/` | pytest, planted faults (`tests/faults/`) and the project's own test inputs (`tests/cases/`) |
-| `doc/` | error budget, design review, failure log and the datasheet plots |
+| `doc/` | error budget, design review, failure log, crossing runs, the datasheet plots and the layout picture |
 
 ## Notes on the benches
 
