@@ -101,10 +101,15 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 The project root must be a lowercase path, because ngspice lowercases the
 path that d_cosim is given.
 
-On this machine (8 cores) `.ci/run` took 596 s on a clean clone: 3 s for
-packages, 1 s for the tool check, 16 s for the Python venv and 576 s for
-`make test`, of which the specification's rows took 463 s and the planted
-fault 72 s. On a 2-core machine expect about four times the signoff part.
+On this machine (8 cores) `.ci/run` took 2098 s on a clean clone: 2 s for
+packages, 1 s for the tool check, 13 s for the Python venv and 2082 s for
+`make test`. Of that, the channel's rows took 1903 s (most of it the 400
+mismatch runs of `mc` on the extracted core), its planted fault 105 s, and
+the core's configuration about 40 s. For its first 25 minutes the run shared
+the cores with another signoff run, so these times are an upper bound. This
+is above the 30 minutes that CI aims at; the mismatch bench's three passes a
+sample are its largest part. On a 2-core machine expect about four times the
+signoff part.
 
 ## Layout of the repository
 
