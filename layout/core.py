@@ -44,7 +44,7 @@ ROWS = [
                       "XB5", "XB7", ("vg.XPA", "vg.XPB"), "vg.XS1", "vg.XS2", "vg.XS3", "vg.XS4", "vg.XS5", "vg.XB2",
                       "vg.XB3", "vg.XB5"], False),
     ("outmirror", "n", ["XMRDN", "XMIVN", "XMBN", "dummy", "XMD1", "XMR1", "XMI1", "XMI2", "XMR2", "XMD2", "dummy",
-                        "XKD1", "XKR1", "XKI1", "XKI2", "XKR2", "XKD2", "XMCL"], True),
+                        "XKD1", "XKR1", "XKI1", "XKI2", "XKR2", "XKD2"], True),
     ("outmirror", "p", ["XMRDP", "XMIVP", "dummy", "XMS1", "XMSR1", "XMSI1", "XMB1", "XMB2", "XMB3", "XMB4",
                         "XMSI2", "XMSR2", "XMS2", "dummy", "XMCD", "XMCC",
                         "XRD1", "XRR1", "XRI1", "XRI2", "XRR2", "XRD2"], False),

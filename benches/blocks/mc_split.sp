@@ -15,6 +15,11 @@ Vdd vdd 0 {vdd}
 .param ithr=1u
 Iref iref 0 {ithr}
 Rirefp iref 0 1G
+* layout wiring, 35 fF on od, r and rp when set
+.param cod=0 cr=0
+Cod xcol.xcore.xout.od 0 {cod}
+Cr xcol.xcore.r 0 {cr}
+Crp xcol.xcore.xlatch.rp 0 {cr}
 * one sample moves about 6 nA between the default reltol and 1e-4
 .options reltol=1e-4
 Vmm mmflag 0 {MC_MM_SWITCH}
