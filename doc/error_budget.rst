@@ -139,7 +139,8 @@ iout path, and larger units slow the output diode past the read window
 virtual ground's input offset acting on the readout's 0.15 V of drain
 voltage, about 7 nA at tt, besides the readout stack's own 2 to 3 nA.
 
-On the schematic the systematic error is within 6 nA at every corner. On the
+On the schematic the systematic error is within 6 nA at every corner (the
+nominal passes of the runs above). On the
 extracted core it is not: the layout adds about 35 fF on od and 20 fF on m,
 and the output diode, at about 27 ns with the schematic's load at ss_hot,
 no longer settles inside the window. The figures of the extracted core are in

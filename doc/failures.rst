@@ -114,7 +114,8 @@ Clamp on r gated from od
    Fix: the clamp is a stack of four native nfets gated from vrr in the
    latch, matched on rp, and the iout standing current is steered into od
    while rd is open, so od waits at its standing level. Settling on the
-   schematic is now 25.9 nA, and 65.9 nA on the extracted core (open). An lvt
+   schematic is now 25.9 nA (``outmirror_settle`` at ss_hot), and 65.9 nA on
+   the extracted core (``settle`` in ``signoff run``, open). An lvt
    clamp gated from vrr let r fall to 0.52 V, where the r units go into
    triode, and one native device held r at vrr and read every pixel bright.
 

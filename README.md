@@ -47,7 +47,7 @@ part is not built, stands in `signoff/pending` with its reason.
 | function (every corner) | at least 8 | 8 | every corner | met | extracted core |
 | offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 23.9 nA | ff_cold | pending (18.0 tt, 12.9 ss_hot, 19.1 ss_cold) | extracted core |
 | decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | tt, -20 C | pending (0.2 at best, ff_cold 85 C) | extracted core |
-| settling (4 Mpixel/s) | at most 20 nA | 65.9 nA | ss_hot | pending (25.9 nA on the schematic) | extracted core |
+| settling (4 Mpixel/s) | at most 20 nA | 65.9 nA | ss_hot | pending (25.9 nA on the schematic core, `outmirror_settle` in benches/blocks) | extracted core |
 | linearity | at most 4 % | 2.30 % | ss_cold | met | extracted core |
 | vg_phase_margin | at least 45 deg | 58.1 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
 | power (full scale, 4 Mpixel/s) | at most 70 uW | 68.8 uW | tt | met | extracted core |
@@ -62,7 +62,7 @@ The drawn core (`signoff run signoff/core.toml`) is 165 um by 251 um
 (41,438 um2). It has no DRC error in KLayout's deck or in Magic's rules, and
 LVS matches. Its own row, `core_read` (four pixels at 60 nA either side of
 a 1 uA threshold), reads 2 of 4 at tt, ss_hot and ff_cold on the extracted
-core and 4 of 4 on the schematic. The planted layout fault
+core, and 4 of 4 when the same bench ran on the schematic core. The planted layout fault
 (`tests/faults/layout_iout_unit.patch`, one iout unit's drain on r) is
 caught by LVS, and the planted circuit fault
 (`tests/faults/memory_switch_phase.patch`) fails `function_typical`.
@@ -71,7 +71,7 @@ The open rows share one cause. The layout adds about 35 fF of wiring on the
 output diode's node od and 20 fF on m, and the degenerated output diode no
 longer settles within the read window, so the CDS output reads 18 to 59 nA
 low in the nominal passes. On the schematic core the same error is within
-6 nA at every corner, and the mismatch split by stage is in
+6 nA at every corner (`mc_split`, schematic, 8 samples), and the mismatch split by stage is in
 `doc/error_budget.rst`. The design failures met on the way, with every
 attempt at the open rows, are in `doc/failures.rst`. `doc/crossings.rst`
 holds the block benches at the crossings of the ranges.
@@ -101,15 +101,12 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 The project root must be a lowercase path, because ngspice lowercases the
 path that d_cosim is given.
 
-On this machine (8 cores) `.ci/run` took 2098 s on a clean clone: 2 s for
-packages, 1 s for the tool check, 13 s for the Python venv and 2082 s for
-`make test`. Of that, the channel's rows took 1903 s (most of it the 400
-mismatch runs of `mc` on the extracted core), its planted fault 105 s, and
-the core's configuration about 40 s. For its first 25 minutes the run shared
-the cores with another signoff run, so these times are an upper bound. This
-is above the 30 minutes that CI aims at; the mismatch bench's three passes a
-sample are its largest part. On a 2-core machine expect about four times the
-signoff part.
+On this machine (8 cores) `.ci/run` took 1115 s on a clean clone: 3 s for
+packages, under 1 s for the tool check, 13 s for the Python venv and 1099 s
+for `make test`. Of that, the channel's rows took 926 s (most of it the 400
+mismatch runs of `mc` on the extracted core), its planted fault 100 s, and
+the core's configuration about 40 s. On a 2-core machine expect about four
+times the signoff part.
 
 ## Layout of the repository
 
