@@ -15,29 +15,29 @@ Vithr ithr_v 0 {ithr}
 Rithr ithr_v 0 1G
 
 * pixel k is read in cycle k from tclk0, and pixel 0 only primes the core
-* pd is held at the reset level, and at vpix - swk from slot 14 before its cycle to its reset in slot 7
-Vpd0 pds0 0 pwl(0 {vpix} {tclk0-2*tslot} {vpix} {tclk0-2*tslot+0.2n} {vpix-sw0} {tclk0+7*tslot} {vpix-sw0} {tclk0+7*tslot+0.2n} {vpix})
-Vpd1 pds1 0 pwl(0 {vpix} {tclk0+14*tslot} {vpix} {tclk0+14*tslot+0.2n} {vpix-sw1} {tclk0+23*tslot} {vpix-sw1} {tclk0+23*tslot+0.2n} {vpix})
-Vpd2 pds2 0 pwl(0 {vpix} {tclk0+30*tslot} {vpix} {tclk0+30*tslot+0.2n} {vpix-sw2} {tclk0+39*tslot} {vpix-sw2} {tclk0+39*tslot+0.2n} {vpix})
-Vpd3 pds3 0 pwl(0 {vpix} {tclk0+46*tslot} {vpix} {tclk0+46*tslot+0.2n} {vpix-sw3} {tclk0+55*tslot} {vpix-sw3} {tclk0+55*tslot+0.2n} {vpix})
-Vpd4 pds4 0 pwl(0 {vpix} {tclk0+62*tslot} {vpix} {tclk0+62*tslot+0.2n} {vpix-sw4} {tclk0+71*tslot} {vpix-sw4} {tclk0+71*tslot+0.2n} {vpix})
+* pd is held at the reset level, and at vpix - swk from slot 14 before its cycle to its reset in slot 6
+Vpd0 pds0 0 pwl(0 {vpix} {tclk0-2*tslot} {vpix} {tclk0-2*tslot+0.2n} {vpix-sw0} {tclk0+6*tslot} {vpix-sw0} {tclk0+6*tslot+0.2n} {vpix})
+Vpd1 pds1 0 pwl(0 {vpix} {tclk0+14*tslot} {vpix} {tclk0+14*tslot+0.2n} {vpix-sw1} {tclk0+22*tslot} {vpix-sw1} {tclk0+22*tslot+0.2n} {vpix})
+Vpd2 pds2 0 pwl(0 {vpix} {tclk0+30*tslot} {vpix} {tclk0+30*tslot+0.2n} {vpix-sw2} {tclk0+38*tslot} {vpix-sw2} {tclk0+38*tslot+0.2n} {vpix})
+Vpd3 pds3 0 pwl(0 {vpix} {tclk0+46*tslot} {vpix} {tclk0+46*tslot+0.2n} {vpix-sw3} {tclk0+54*tslot} {vpix-sw3} {tclk0+54*tslot+0.2n} {vpix})
+Vpd4 pds4 0 pwl(0 {vpix} {tclk0+62*tslot} {vpix} {tclk0+62*tslot+0.2n} {vpix-sw4} {tclk0+70*tslot} {vpix-sw4} {tclk0+70*tslot+0.2n} {vpix})
 XRpd0 pds0 pd0 0 sky130_fd_pr__res_high_po w=0.6 l=5
 XRpd1 pds1 pd1 0 sky130_fd_pr__res_high_po w=0.6 l=5
 XRpd2 pds2 pd2 0 sky130_fd_pr__res_high_po w=0.6 l=5
 XRpd3 pds3 pd3 0 sky130_fd_pr__res_high_po w=0.6 l=5
 XRpd4 pds4 pd4 0 sky130_fd_pr__res_high_po w=0.6 l=5
 
-* row lines: select in slots 0 to 14, reset in slots 7 and 8 of the pixel's own cycle
+* row lines: select in slots 0 to 14, reset in slots 6 and 7 of the pixel's own cycle
 Vsel0 sel_s0 0 pulse({vdd} 0 {tclk0} 0.1n 0.1n {15*tslot-0.1n} 1)
 Vsel1 sel_s1 0 pulse({vdd} 0 {tclk0+16*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
 Vsel2 sel_s2 0 pulse({vdd} 0 {tclk0+32*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
 Vsel3 sel_s3 0 pulse({vdd} 0 {tclk0+48*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
 Vsel4 sel_s4 0 pulse({vdd} 0 {tclk0+64*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
-Vrst0 rst_s0 0 pulse(0 {vdd} {tclk0+7*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
-Vrst1 rst_s1 0 pulse(0 {vdd} {tclk0+23*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
-Vrst2 rst_s2 0 pulse(0 {vdd} {tclk0+39*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
-Vrst3 rst_s3 0 pulse(0 {vdd} {tclk0+55*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
-Vrst4 rst_s4 0 pulse(0 {vdd} {tclk0+71*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
+Vrst0 rst_s0 0 pulse(0 {vdd} {tclk0+6*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
+Vrst1 rst_s1 0 pulse(0 {vdd} {tclk0+22*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
+Vrst2 rst_s2 0 pulse(0 {vdd} {tclk0+38*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
+Vrst3 rst_s3 0 pulse(0 {vdd} {tclk0+54*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
+Vrst4 rst_s4 0 pulse(0 {vdd} {tclk0+70*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
 Xbsel0 sel_s0 0 0 vdd vdd sel_n0 sky130_fd_sc_hd__buf_1
 Xbsel1 sel_s1 0 0 vdd vdd sel_n1 sky130_fd_sc_hd__buf_1
 Xbsel2 sel_s2 0 0 vdd vdd sel_n2 sky130_fd_sc_hd__buf_1

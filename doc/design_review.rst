@@ -76,7 +76,8 @@ Plan review
      - smp ending and rd starting on one edge would join the storage
        capacitor to the output diode.
      - moderate
-     - Slot 6 is left empty; rd starts in slot 7.
+     - rd starts in slot 7, a slot after smp ends. The pixel reset, later
+       moved to slots 6 and 7, never overlaps smp.
      - sequencer self-check (``make rtl-check``), ``function``
    * - R8
      - A settle bench that holds the clock with the light on lets pd run
@@ -246,7 +247,8 @@ names the bench or run that shows it here.
        within 3 nA in the channel at seven corners, 1.4 to 2.1 nA of sigma).
        Larger output units slowed od past the read window (50 ns), so the
        units stay at 2.8 um2 and the output mirror is still the largest
-       mismatch term. Open: offset_sigma in signoff/pending.
+       mismatch term. offset_sigma is met on the extracted core once the
+       drawn core's cases D1 to D5 were mended.
      - ``mc`` and ``mc_split`` (``offset_out_na``), ``cmem_block``
    * - L7
      - Systematic CDS error of -30 nA at tt and -69 nA at ff_cold: J moves
@@ -255,9 +257,10 @@ names the bench or run that shows it here.
      - serious
      - J of ten 4 um by 1.5 um units under a 32 um by 1 um cascode, XMC
        2 um long, the output copies cascoded from od. The schematic core is
-       within 6 nA at every corner (``mc_split``). The extracted core reads
-       18 to 59 nA low, because the output diode does not settle with the
-       layout's wiring. Open: decide_yield in signoff/pending.
+       within 6 nA at every corner (``mc_split``). The extracted core first
+       read 18 to 59 nA low; with the cases D1 to D5 below mended it reads
+       2 to 19 nA low at the four corners (18.6 nA at ss_cold, over the
+       15 nA aimed at), and decide_yield is met.
      - ``sys_na`` of ``mc`` per corner, ``cmem_block``
    * - L8
      - i(Viout) alternates from step to step, settle read single points,
@@ -274,3 +277,60 @@ names the bench or run that shows it here.
      - ``make run`` prints each row's swing, the decision it should get, q
        and the decision made.
      - ``make run``
+
+Review of the drawn core
+------------------------
+
+The extracted core first read every +60 nA pixel of ``core_read`` dark. Its
+read was split in the same runs by device currents of the extracted netlist,
+and the latch was tested alone with r and rp held by ideal sources. These are
+the cases found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The latch needs r 19 mV below rp to decide bright. Its output nodes
+       ran 47 um to the inverters and carried unequal wiring (36 and 40 fF).
+     - serious
+     - The inverters and the SR latch sit next to the StrongARM, and each
+       decision node keeps an empty track from nets outside its pair. The
+       offset is now -5 to 0 mV.
+     - ``core_read``, ``decide_yield``
+   * - D2
+     - m's rise from the sample level to the read level couples into the
+       held gate through 0.87 fF and moves the memory's current 36 nA at
+       threshold light.
+     - serious
+     - The held gate's track lies nearest its row with an empty track to m,
+       its joint keeps 1 um from m's stubs, and the switch is spread. The
+       coupling is 0.27 fF.
+     - ``core_read``, ``mc`` (``offset_core_na``)
+   * - D3
+     - Two steering switches fell to the end of a row and ran od 111 um.
+     - moderate
+     - Every output-mirror device is placed in the floorplan, each unit
+       beside its cascode. od carries 30 fF of wiring.
+     - ``settle``, ``core_read``
+   * - D4
+     - At rd, m joins od from the sample level and pulls od 50 mV down, and
+       the copy's lag after the reset adds to it. The threshold read at
+       ss_hot is 100 nA low.
+     - serious
+     - The pixel reset in slots 6 and 7, a slot before rd, so the pixel's
+       own CDS current brings m near od's level before they join.
+     - ``core_read``, ``rtl-check``, ``tests/test_phases.py``
+   * - D5
+     - r has 6.3 fF more wiring than rp, and the strobe's kick then leaves r
+       above rp during the decision.
+     - serious
+     - XDTRIM at 17 um. Matched in full (22 um), the decisions at ff,
+       1.62 V, 85 C moved bright and decide_yield read 0.85 there.
+     - ``decide_yield``, ``core_read``, ``latch_replica``
+

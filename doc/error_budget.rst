@@ -97,37 +97,37 @@ pixel's own difference, in nA.
      - Systematic
      - Threshold copy (nA at 1 uA)
    * - tt
-     - 12.5
-     - 7.1
+     - 11.1
+     - 5.9
      - 2.4
-     - 4.5
-     - 12.9
-     - 0.2
+     - 4.2
+     - 13.0
+     - -0.2
      - 996.7
    * - ss_hot
-     - 11.3
-     - 4.2
+     - 10.2
+     - 3.4
      - 1.5
-     - 2.5
+     - 2.6
      - 11.1
-     - -1.7
-     - 955.0
+     - 3.5
+     - 958.1
    * - ss_cold
      - 11.1
-     - 5.7
+     - 6.9
      - 4.0
      - 3.0
-     - 12.4
-     - -1.5
-     - 999.9
+     - 12.5
+     - 0.3
+     - 1000.0
    * - ff_cold
-     - 15.8
-     - 5.9
+     - 12.8
+     - 8.2
      - 3.8
-     - 3.8
-     - 15.1
-     - 5.1
-     - 1016.2
+     - 4.4
+     - 15.2
+     - 1.2
+     - 1016.1
 
 The stage sigmas do not add as squares to the total, because a stage's share
 is the difference of two neighbours and neighbours correlate: the virtual
@@ -139,9 +139,38 @@ iout path, and larger units slow the output diode past the read window
 virtual ground's input offset acting on the readout's 0.15 V of drain
 voltage, about 7 nA at tt, besides the readout stack's own 2 to 3 nA.
 
-On the schematic the systematic error is within 6 nA at every corner (the
-nominal passes of the runs above). On the
-extracted core it is not: the layout adds about 35 fF on od and 20 fF on m,
-and the output diode, at about 27 ns with the schematic's load at ss_hot,
-no longer settles inside the window. The figures of the extracted core are in
-the README's table of results.
+On the schematic the systematic error is within 4 nA at every corner (the
+nominal passes of the runs above). On the extracted core, ``mc`` in
+``signoff run signoff/channel.toml`` puts it at -7.2 nA (tt), -11.0 nA
+(ss_hot), -18.6 nA (ss_cold) and -2.2 nA (ff_cold). The same run splits each
+sample into the pixel's share and the core's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Total sigma
+     - Pixel
+     - Core
+   * - tt
+     - 13.8
+     - 9.7
+     - 11.2
+   * - ss_hot
+     - 9.9
+     - 5.9
+     - 9.2
+   * - ss_cold
+     - 14.8
+     - 10.4
+     - 12.3
+   * - ff_cold
+     - 17.5
+     - 12.7
+     - 14.3
+
+These are 40 samples on the extracted core (seeds 1 to 40), in nA. The
+extracted core's sigmas sit above the schematic's. Eight samples put the
+schematic's within about 25 %, and the rest of the difference has not been
+split by stage, because the extracted devices carry no block names.

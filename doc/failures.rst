@@ -174,15 +174,75 @@ Two nets on one track
    track (via2.1a_b, met2.2), and once mended it moved m and od to the middle
    of tall channels. Fix: one track a net and a row.
 
-Extracted core decides dark at +60 nA (open)
-   On the extracted core, ``core_read`` reads both pixels at +60 nA dark at
-   tt, ss_hot and ff_cold, while the schematic reads all four right. The
-   layout adds about 35 fF on od, 20 fF on m, 35 fF on r and 30 fF on rp. In
-   the schematic, 23 fF on m or 35 fF on od each cost about 1 nA a fF of
-   iout in the window, and both together turn every read dark. The wiring on
-   m and od was cut from 58 and 67 fF to 20 and 35 fF by drawing long
-   devices vertical, sharing source and drain channels between mirrored rows,
-   and giving high-impedance nets the nearest tracks.
+Extracted core decided dark at +60 nA
+   On the extracted core, ``core_read`` read both pixels at +60 nA dark at
+   tt, ss_hot and ff_cold, while the schematic read all four right. The
+   wiring on m and od was first cut from 58 and 67 fF to 20 and 35 fF by
+   drawing long devices vertical, sharing source and drain channels between
+   mirrored rows, and giving high-impedance nets the nearest tracks. That
+   was not enough, and a split of the read in the same run (device currents
+   of the extracted netlist at tt) found four causes, each in the entries
+   below: the latch's own wiring (about -19 mV at its input), m coupled to
+   the held gate (-36 nA), the output diode's slow start after rd (-39 nA)
+   and a replica node 6 fF lighter than r. With all four mended,
+   ``core_read`` reads 4 of 4 at tt, ss_hot and ff_cold.
+
+Latch offset from its own wiring
+   With r and rp held by ideal sources on the extracted core, the latch
+   needed r 19 mV below rp to decide bright. The schematic latch decides
+   within 5 mV. o1 and o2 ran 47 um to the output inverters at the far end
+   of the latch rows and carried 36 and 40 fF, with 2.1 fF more from rrstb
+   on o2. Removing the o-nodes' extracted capacitance alone moved the offset
+   by about 30 mV. Fix: the inverters and the SR latch sit next to the
+   StrongARM, and every decision node keeps an empty track from nets outside
+   its pair. o1 and o2 now carry 29 and 31 fF, and the offset lies between
+   -5 and 0 mV.
+
+Held gate coupled to m
+   m's track lay next to the held gate's, and vg's met4 joint ran beside m's
+   stub at the switch, 0.87 fF in all. m rises about 0.3 V from the sample
+   to the read, which moved vg by 0.6 mV and the memory's current by about
+   36 nA at threshold light (tt). Fix: vg takes the track nearest its row
+   with an empty track to m, its joint keeps 1 um from m's stubs, and the
+   switch is drawn with m on its outer column and 0.4 um of extra diffusion
+   each side. The coupling is 0.27 fF. Spreading the switch to 1.2 um
+   changed nothing, and the rest sits in the switch itself.
+
+Output-diode switches at the far end of a row
+   The steering switches of the iout standing current were in no placement
+   list, so they went to the end of the pfet row, past the degeneration
+   resistors, and od ran 111 um. Fix: they sit beside the read switch, and
+   each output unit has its native cascode beside it. od carries 30 fF of
+   wiring instead of 38 fF.
+
+Output diode started from the sample level
+   At rd, m (at the sample level, about 0.66 V) joined od (at the 0.5 uA
+   level, about 0.83 V) and pulled od down 50 mV, and the virtual ground's
+   copy then took 10 ns to follow the pixel's reset. At ss_hot the threshold
+   read was 100 nA low in the window. Fix: the pixel reset moved one slot
+   earlier, to slots 6 and 7, with rd still from slot 7. In slot 6 the CDS
+   current charges m alone, which brings m near od's final level for that
+   pixel before rd. The read at ss_hot rose from 959 to 1008 nA for a
+   1060 nA pixel (``core_read``, extracted). The sequencer's self-check
+   holds the new table and checks that no pixel reset overlaps smp.
+
+Replica node lighter than r
+   r's route from the output mirror to the latch gives it 6.3 fF more
+   wiring than rp. The strobe's kick (117 mV on r at ss_hot) then left r
+   6.5 mV above rp during the decision, and the +60 nA pixels at ss_hot
+   decided right with under 5 nA to spare. With XDTRIM matched to r's route
+   (22 um, ``latch_replica`` within 0.8 fF with the route on r) the margin
+   at ss_hot was 20 to 30 nA, but at ff, 1.62 V and 85 C the decisions moved
+   about 13 nA bright and ``decide_yield`` read 0.85 there (mc, 40 samples,
+   extracted). Fix: XDTRIM at 17 um, which leaves rp about 3 fF lighter
+   than r with its route. ``decide_yield`` reads 1 at ff and at ss, 1.62 V,
+   85 C, and the +60 nA pixels at ss_hot keep 10 to 20 nA. The block bench
+   ``latch_replica`` now reads 2.5 to 3.1 fF against its own 1.5 fF, and
+   ``latch_block``, whose r now carries the core's route, gives no q at
+   +2 mV. Both are listed misses in signoff/pending. The latch alone, with r
+   and rp held by ideal sources at ff and at ss, 1.62 V, 85 C, trips within
+   4 mV of zero, so the bright term at ff is not the latch's static offset,
+   and it has not been found.
 
 Tools
 -----
@@ -285,8 +345,21 @@ Reset and read a slot earlier
    slot 6, the output diode had six slots before the window instead of five.
    The nominal CDS error on the extracted core at tt, 1.62 V and -20 C moved
    only from -52 to -42 nA, and the sample lost a slot. Fix: none, reverted.
-   The error is the output diode's settling with the layout's wiring, and
-   it stays open (signoff/pending, decide_yield and settling).
+   The reset alone later moved to slots 6 and 7 with rd kept in slot 7
+   (``Output diode started from the sample level`` under Layout).
+
+Dark read after full scale (open)
+   With the layout fixes and the earlier reset, ``settle`` at ss_hot reads
+   13.8 nA at full scale and 62.3 nA for the dark read after it (extracted
+   core). A probe of the same run shows why. While the pixel is held in
+   reset, pd sits 13 mV above its level after the release (the reset
+   switch's own charge), so the column current is 0.12 uA low during slot 7,
+   when rd is already closed. The output diode, at its 0.5 uA standing
+   current, is then slower than the window in discharging. Attempts: the
+   pixel reset in slot 6 alone (dark 56.2 nA, full scale 22.4 nA), and no
+   steering of the iout standing current, so that od waits at the dark
+   level (52.6 and 16.3 nA, but the threshold reads at ss_hot moved about
+   10 nA dark). Both were reverted, and the row stays open.
 
 Settle's final value corrected by the pixel's current
    The first correction of the held final value used the change of the

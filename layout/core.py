@@ -43,16 +43,15 @@ ROWS = [
     ("cmem vg", "p", ["XJC", "XJ1", "XJ2", "XJ3", "XJ4", "XJ5", "XJ6", "XJ7", "XJ8", "XJ9", "XJ10", "XK1", "XB2",
                       "XB5", "XB7", ("vg.XPA", "vg.XPB"), "vg.XS1", "vg.XS2", "vg.XS3", "vg.XS4", "vg.XS5", "vg.XB2",
                       "vg.XB3", "vg.XB5"], False),
-    ("outmirror", "n", ["XMRDN", "XMIVN", "XMBN", "dummy", "XMD1", "XMR1", "XMI1", "XMI2", "XMR2", "XMD2", "dummy",
-                        "XKD1", "XKR1", "XKI1", "XKI2", "XKR2", "XKD2"], True),
-    ("outmirror", "p", ["XMRDP", "XMIVP", "dummy", "XMS1", "XMSR1", "XMSI1", "XMB1", "XMB2", "XMB3", "XMB4",
-                        "XMSI2", "XMSR2", "XMS2", "dummy", "XMCD", "XMCC",
+    ("outmirror", "n", ["XMRDN", "XMIVN", "XMBN", "dummy", "XMD1", "XKD1", "XMR1", "XKR1", "XMI1", "XKI1",
+                        "XKI2", "XMI2", "XKR2", "XMR2", "XKD2", "XMD2", "dummy"], True),
+    ("outmirror", "p", ["XMRDP", "XMIVP", "XMSIO", "XMSII", "dummy", "XMS1", "XMSR1", "XMSI1", "XMB1", "XMB2",
+                        "XMB3", "XMB4", "XMSI2", "XMSR2", "XMS2", "dummy", "XMCD", "XMCC",
                         "XRD1", "XRR1", "XRI1", "XRI2", "XRR2", "XRD2"], False),
-    ("latch", "n", ["XMIN", "XMT", ("XMN1", "XMN2"), ("XMI1", "XMI2"), ("XDNR1", "XDNR2"), "XCR", "XCRP",
-                    "XMV1N", "XMV2N", "XMA3", "XMA4", "XMB3", "XMB4"], True),
-    ("latch", "p", ["XMIP", ("XMP1", "XMP2"), "XMPO1", "XMPO2", "XMPX1", "XMPX2", ("XMSR", "XMSP"),
-                    ("XDPS1", "XDPS2"), "XDPC", "XDTRIM", "XMV1P", "XMV2P", "XMA1", "XMA2",
-                    "XMB1", "XMB2"], False),
+    ("latch", "n", ["XMIN", "XMT", ("XMN1", "XMN2"), ("XMI1", "XMI2"), "XMV1N", "XMV2N", "XMA3", "XMA4",
+                    "XMB3", "XMB4", ("XDNR1", "XDNR2"), "XCR", "XCRP"], True),
+    ("latch", "p", ["XMIP", ("XMP1", "XMP2"), "XMPO1", "XMPO2", "XMPX1", "XMPX2", "XMV1P", "XMV2P",
+                    "XMA1", "XMA2", "XMB1", "XMB2", ("XMSR", "XMSP"), ("XDPS1", "XDPS2"), "XDPC", "XDTRIM"], False),
     # threshold mirror T C T C T C C T C T C T
     ("outmirror", "p", ["dummy", "XMT1A+XMT1B", "XMC1A+XMC1B", "XMT2A+XMT2B", "XMC2A+XMC2B",
                         "XMT3A+XMT3B", "XMC3A+XMC3B", "XMC4A+XMC4B", "XMT4A+XMT4B", "XMC5A+XMC5B",
@@ -60,7 +59,21 @@ ROWS = [
 ]
 
 # Wiring on m and od slows the read by about 1 nA a fF at tt, so these nodes get the tracks nearest their rows.
-CRITICAL = ["m", "outmirror.od", "r", "latch.rp", "cmem.vg", "x", "latch.o1", "latch.o2"]
+CRITICAL = ["cmem.vg", "m", "outmirror.od", "r", "latch.rp", "x", "latch.o1", "latch.o2"]
+
+# A held or deciding net keeps an empty track between itself and any net outside its group. The two
+# nets of a group may sit side by side, because their coupling is the same both ways. Next to each
+# other, m moved the held gate by 0.6 mV in the read, and one side of the latch saw the strobe and rp.
+GUARDED = [{"m", "outmirror.od"}, {"r", "latch.rp"}, {"latch.o1", "latch.o2"}, {"latch.x1", "latch.x2"},
+           {"cmem.vg"}]
+
+# A met4 joint of one of these nets keeps 1 um from the other's stubs. The held gate's joint had run
+# beside m's stub at the switch.
+HELD_APART = [{"m", "cmem.vg"}]
+
+# The memory switch has m and the held gate on its two columns. At the minimum pitch their strips and
+# stubs put 0.8 fF between them, which moved the held current by about 35 nA as m rose to the read level.
+SPREAD = {("cmem", "xs1"): 400}
 
 FINGER_MAX = 5000
 TALL_LENGTH = 15000
@@ -187,12 +200,12 @@ def contact_column(item, xc, bottom, top, margin):
     return bottom - 215
 
 
-def mos_strip(kind, vt, width, length, columns, gate):
-    """Fingers on one diffusion: columns are the nets between and beside the gates."""
+def mos_strip(kind, vt, width, length, columns, gate, spread=0):
+    """Fingers on one diffusion: columns are the nets between and beside the gates, spread apart by extra diffusion."""
     item = Item(well=kind == "p")
     gates = len(columns) - 1
-    pitch = length + 290
-    total = gates * length + (gates + 1) * 290
+    pitch = length + 290 + 2 * spread
+    total = gates * length + (gates + 1) * 290 + 2 * gates * spread
     item.box("diff", 0, 0, total, width)
     implant = "nsdm" if kind == "n" else "psdm"
     item.box(implant, -125, -125, total + 125, width + 125)
@@ -208,9 +221,9 @@ def mos_strip(kind, vt, width, length, columns, gate):
 
     # gate fingers joined by a poly bar with one contact above the diffusion
     gx = snap(total / 2)
-    left, right = 290, 290 + (gates - 1) * pitch + length
+    left, right = 290 + spread, 290 + spread + (gates - 1) * pitch + length
     for i in range(gates):
-        item.box("poly", 290 + i * pitch, -130, 290 + i * pitch + length, width + 600)
+        item.box("poly", 290 + spread + i * pitch, -130, 290 + spread + i * pitch + length, width + 600)
     item.box("poly", min(left, gx - 165), width + 270, max(right, gx + 165), width + 600)
     item.box("licon", gx - 85, width + 350, gx + 85, width + 520)
     item.box("npc", gx - 185, width + 250, gx + 185, width + 620)
@@ -395,7 +408,8 @@ def device_strips(device, count, flip=False):
     columns = [source if i % 2 == 0 else drain for i in range(count + 1)]
     if flip:
         columns.reverse()
-    return [mos_strip(device["type"], device["vt"], width, device["l"], columns, device["nets"][1])]
+    spread = SPREAD.get((device["block"], device["name"]), 0)
+    return [mos_strip(device["type"], device["vt"], width, device["l"], columns, device["nets"][1], spread)]
 
 
 def plain_strips(device):
@@ -575,10 +589,25 @@ def draw(core_ports, devices, out):
         return sorted(stubs, key=lambda net: (CRITICAL.index(net) if net in CRITICAL else len(CRITICAL),
                                               net in RAIL.values(), -stubs[net]))
 
+    def group(net):
+        return next((k for k, members in enumerate(GUARDED) if net in members), None)
+
+    # track positions in pitches, with an empty one wherever a guarded net meets another group
+    def spaced(nets):
+        place = []
+        for k, net in enumerate(nets):
+            step = 0 if k == 0 else 1
+            if k and net != nets[k - 1] and group(net) != group(nets[k - 1]) and (
+                    group(net) is not None or group(nets[k - 1]) is not None):
+                step = 2
+            place.append((place[-1] if place else 0) + step)
+        return place
+
     # channels below, between and above the rows
     cell = gdstk.Cell("core")
     tracks = []
     stubs = []
+    wires = []
     y = 0
     for k in range(len(layout) + 1):
         lower = routed(layout[k - 1][1], "up") if k > 0 else []
@@ -587,14 +616,16 @@ def draw(core_ports, devices, out):
         near_mim = any(s[0] == "capm" for j in (k - 1, k) if 0 <= j < len(layout) for s in layout[j][0])
         clearance = MIM_CLEARANCE if near_mim else CLEARANCE
         y += clearance + TRACK_WIDTH // 2
-        low_y = {net: y + i * TRACK_PITCH for i, net in enumerate(lower)}
-        up_y = {net: y + (len(lower) + i) * TRACK_PITCH for i, net in enumerate(upper)}
-        y += max(len(lower) + len(upper) - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2 + clearance
+        place = spaced(lower + upper)
+        low_y = {net: y + place[i] * TRACK_PITCH for i, net in enumerate(lower)}
+        up_y = {net: y + place[len(lower) + i] * TRACK_PITCH for i, net in enumerate(upper)}
+        y += (place[-1] if place else 0) * TRACK_PITCH + TRACK_WIDTH // 2 + clearance
 
         if k > 0:
             for net, x, ys, way, _ in layout[k - 1][1]:
                 if way == "up" and net in low_y:
                     stubs.append((x, ys, low_y[net]))
+                    wires.append((net, x, min(ys, low_y[net]), max(ys, low_y[net])))
                     tracks.append((net, low_y[net], x))
         if k < len(layout):
             shapes, terminals = layout[k]
@@ -606,6 +637,7 @@ def draw(core_ports, devices, out):
             for net, x, ys, way, _ in layout[k][1]:
                 if way == "down" and net in up_y:
                     stubs.append((x, ys, up_y[net]))
+                    wires.append((net, x, min(ys, up_y[net]), max(ys, up_y[net])))
                     tracks.append((net, up_y[net], x))
             y += top - bottom
 
@@ -625,7 +657,12 @@ def draw(core_ports, devices, out):
     levels = {}
     for net, yt in spans:
         levels.setdefault(net, []).append(yt)
-    joints = place_trunks(levels, spans, [s for shapes, _ in layout for s in shapes if s[0] == "met4"])
+
+    def apart(first, second):
+        return {first, second} in HELD_APART
+
+    joints = place_trunks(levels, spans, [s for shapes, _ in layout for s in shapes if s[0] == "met4"],
+                          wires, apart)
     ends = {key: list(xs) for key, xs in spans.items()}
     for net, x, low, high in joints:
         ends[(net, low)].append(x)
@@ -652,9 +689,12 @@ def draw(core_ports, devices, out):
     print(f"{out}: {len(devices)} devices in {len(layout)} rows, {x2 - x1:.1f} x {y2 - y1:.1f} um")
 
 
-def place_trunks(levels, spans, mim_met4):
-    """met4 joins each net's tracks in order of height, each joint where the two tracks overlap or come nearest."""
+def place_trunks(levels, spans, mim_met4, wires, apart):
+    """met4 joins each net's tracks in order of height, each joint where the two tracks overlap or come nearest.
+
+    A joint keeps clear of the stubs of every net that apart() says it must not couple to."""
     blocked = [(s[1] - 1500, s[2] - 1500, s[3] + 1500, s[4] + 1500) for s in mim_met4]
+    guard = 1000
     joints = []
     for net, heights in levels.items():
         heights = sorted(heights)
@@ -669,8 +709,12 @@ def place_trunks(levels, spans, mim_met4):
         stubs = below + above
         y1, y2 = low - 600, high + 600
 
+        keep_out = [(wx - guard, w1, wx + guard, w2) for other, wx, w1, w2 in wires if apart(net, other)]
+
         def fits(x):
             return (x >= 0
+                    and not any(kx1 < x + 200 and x - 200 < kx2 and ky1 < y2 and y1 < ky2
+                                for kx1, ky1, kx2, ky2 in keep_out)
                     and all(abs(x - stub) >= 450 for stub in stubs)
                     and not any(abs(x - tx) < TRACK_PITCH and ty1 < y2 and y1 < ty2 and (name, tx) != (net, x)
                                 for name, tx, ty1, ty2 in taken)

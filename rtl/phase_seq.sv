@@ -32,7 +32,7 @@ module phase_seq #(
     always_comb begin
         select      = next_slot <= 4'd14;
         sample      = next_slot == 4'd15 || next_slot <= 4'd5;
-        reset_pixel = next_slot == 4'd7 || next_slot == 4'd8;
+        reset_pixel = next_slot == 4'd6 || next_slot == 4'd7;
         read        = next_slot >= 4'd7 && next_slot <= 4'd14;
         reset_node  = next_slot == 4'd15 || next_slot <= 4'd11;
         evaluate    = next_slot == 4'd14;

@@ -44,7 +44,7 @@ XCS vg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * smp_n rises about 40 ps before smp falls, so the dummy draws its charge from vg and m together while the switch is still on.
 * The dummy is therefore more than half the switch. Its width sets the overlap charge and its length the channel charge,
 * and the two together balance the switch at 1.62 V and at 1.98 V.
-XS1 m smp vg vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ near minimum: charge mismatch grows with area at this size
+XS1 vg smp m vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ near minimum: charge mismatch grows with area at this size
 XD1 vg smp_n vg vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.17 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ balances the switch within 3 nA at the seven corners
 
 * overrange clamp

@@ -180,7 +180,7 @@ def test_sequencer_slot_table(tmp_path):
     def expected(slot):
         selected = int(slot <= 14)
         sample = int(slot == 15 or slot <= 5)
-        return (1 - selected, int(slot in (7, 8)), 1 - selected, sample, 1 - sample,
+        return (1 - selected, int(slot in (6, 7)), 1 - selected, sample, 1 - sample,
                 int(7 <= slot <= 14), int(slot == 15 or slot <= 11), int(slot == 14))
 
     for index, levels in enumerate(edges):

@@ -8,15 +8,15 @@ Rmm mmflag 0 1k
 * the virtual ground's bias diode, which cmem mirrors in the core
 XB0 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input: the copy sinks 1 uA between pixels, the integrated current from slot 0, the reset current from slot 7
+* input: the copy sinks 1 uA between pixels, the integrated current from slot 0, the reset current from slot 6
 * pixels: dark, threshold (1 uA over dark), full scale (2 uA over dark)
 .param idark=4u istd=1u tp0={tclk0} tpix={16*tslot} tedge=2n
 .func tp(k) {tp0 + k*tpix}
 .func ts(k, s) {tp(k) + (s+1)*tslot}
 Iin out 0 pwl(0 {istd}
-+ {tp(0)+tslot} {istd} {tp(0)+tslot+tedge} {idark} {ts(0,7)} {idark} {ts(0,7)+5n} {idark} {tp(1)} {idark} {tp(1)+tedge} {istd}
-+ {tp(1)+tslot} {istd} {tp(1)+tslot+tedge} {idark+1u} {ts(1,7)} {idark+1u} {ts(1,7)+5n} {idark} {tp(2)} {idark} {tp(2)+tedge} {istd}
-+ {tp(2)+tslot} {istd} {tp(2)+tslot+tedge} {idark+2u} {ts(2,7)} {idark+2u} {ts(2,7)+5n} {idark} {tp(3)} {idark} {tp(3)+tedge} {istd})
++ {tp(0)+tslot} {istd} {tp(0)+tslot+tedge} {idark} {ts(0,6)} {idark} {ts(0,6)+5n} {idark} {tp(1)} {idark} {tp(1)+tedge} {istd}
++ {tp(1)+tslot} {istd} {tp(1)+tslot+tedge} {idark+1u} {ts(1,6)} {idark+1u} {ts(1,6)+5n} {idark} {tp(2)} {idark} {tp(2)+tedge} {istd}
++ {tp(2)+tslot} {istd} {tp(2)+tslot+tedge} {idark+2u} {ts(2,6)} {idark+2u} {ts(2,6)+5n} {idark} {tp(3)} {idark} {tp(3)+tedge} {istd})
 * the copy's drain and the wire
 Cout out 0 12f
 

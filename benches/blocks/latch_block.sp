@@ -14,6 +14,8 @@ XDPS1 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=
 XDPS2 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPC r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* r's route from the output mirror to the latch in the drawn core (extracted), which rp does not have
+Cwire_r r 0 6.3f
 
 * net current into r over slots 12 and 13: dark to set q, then bright (r falls by vin), then dark
 Iin 0 r pwl(0 0 58n 0 58.2n {iin} 88n {iin} 88.2n 0 308n 0 308.2n {-iin} 338n {-iin} 338.2n 0 558n 0 558.2n {iin} 588n {iin} 588.2n 0)

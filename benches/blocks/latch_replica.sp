@@ -27,6 +27,9 @@ Vstb strobe 0 0
 Ir 0 r pwl(0 0 101n 0 101.1n {itest} {101n+tpulse} {itest} {101.1n+tpulse} 0 301n 0 301.1n {-itest} {301n+tpulse} {-itest} {301.1n+tpulse} 0)
 Irp 0 xdut.rp pwl(0 0 101n 0 101.1n {itest} {101n+tpulse} {itest} {101.1n+tpulse} 0 301n 0 301.1n {-itest} {301n+tpulse} {-itest} {301.1n+tpulse} 0)
 
+* r's route from the output mirror to the latch, which rp does not have (core, extracted)
+Cwire_r r 0 6.3f
+
 XOUT m rd iref r iout ibias vdd 0 outmirror
 XDUT r vrr rrst strobe q vdd 0 latch
 

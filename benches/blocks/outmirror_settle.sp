@@ -35,7 +35,7 @@ Bholding holding 0 V = {hold}*(inside({e38}) + inside({e47}) + inside({e54}) + i
 
 * light in phase time: exposure in slots 15 and 0 before cycle 2, a 40-row frame's photocurrent until cycle 2's reset ends, none while holding
 .func step(x) {0.5*(1 + tanh(x/0.2n))}
-.param texp0={tclk0+31.2*tslot} toff={tclk0+41*tslot}
+.param texp0={tclk0+31.2*tslot} toff={tclk0+40*tslot}
 .ic v(pd0)={vdd-1.25}
 Bl pd0 0 I = (1 - v(holding))*({iexp}*(step(v(tau)-{texp0}) - step(v(tau)-{texp0}-{texp})) + {icont}*(step(v(tau)-{texp0}) - step(v(tau)-{toff})))
 

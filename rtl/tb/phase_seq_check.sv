@@ -50,9 +50,9 @@ module phase_seq_check #(
             3:       return 6'b110010;
             4:       return 6'b110010;
             5:       return 6'b110010;
-            6:       return 6'b100010;
+            6:       return 6'b101010;
             7:       return 6'b101110;
-            8:       return 6'b101110;
+            8:       return 6'b100110;
             9:       return 6'b100110;
             10:      return 6'b100110;
             11:      return 6'b100110;
@@ -102,6 +102,7 @@ module phase_seq_check #(
         check(selected <= 1, $sformatf("%0d rows selected at once", selected));
         check($countones(rst) <= 1, "more than one row in reset");
         check(!(smp && rd), "smp and rd on together");
+        check(!(smp && rst != '0), "smp and a pixel reset on together");
         check(!(rrst && strobe), "rrst and strobe on together");
 
         if (rd && !was_rd) begin

@@ -45,36 +45,44 @@ part is not built, stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met | extracted core |
 | function (every corner) | at least 8 | 8 | every corner | met | extracted core |
-| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 23.9 nA | ff_cold | pending (18.0 tt, 12.9 ss_hot, 19.1 ss_cold) | extracted core |
-| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 0 | tt, -20 C | pending (0.2 at best, ff_cold 85 C) | extracted core |
-| settling (4 Mpixel/s) | at most 20 nA | 65.9 nA | ss_hot | pending (25.9 nA on the schematic core, `outmirror_settle` in benches/blocks) | extracted core |
-| linearity | at most 4 % | 2.30 % | ss_cold | met | extracted core |
+| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 17.5 nA | ff_cold | met (13.8 tt, 9.9 ss_hot, 14.8 ss_cold) | extracted core |
+| decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 1 | all six | met | extracted core |
+| settling (4 Mpixel/s) | at most 20 nA | 62.3 nA | ss_hot | pending (13.8 nA at full scale, 62.3 nA for the dark read after it) | extracted core |
+| linearity | at most 4 % | 2.88 % | ss_cold | met | extracted core |
 | vg_phase_margin | at least 45 deg | 58.1 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
-| power (full scale, 4 Mpixel/s) | at most 70 uW | 68.8 uW | tt | met | extracted core |
-| startup (x against vref after the ramp) | at most 10 mV | 0.86 mV | ss_cold | met | extracted core |
+| power (full scale, 4 Mpixel/s) | at most 70 uW | 68.1 uW | tt | met | extracted core |
+| startup (x against vref after the ramp) | at most 10 mV | 0.89 mV | ss_cold | met | extracted core |
 | model_agreement | at most 2 % | | | not built |  |
 | logic_bench, logic_reset | 0 | | | not built |  |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | not built |  |
-| offset_sigma_stretch (stretch) | at most 10 nA | 23.9 nA | ff_cold | missed | extracted core |
-| settling_8mps (stretch) | at most 20 nA | 529 nA | ss_hot | missed | extracted core |
+| offset_sigma_stretch (stretch) | at most 10 nA | 17.5 nA | ff_cold | missed | extracted core |
+| settling_8mps (stretch) | at most 20 nA | 410 nA | ss_hot | missed | extracted core |
 
-The drawn core (`signoff run signoff/core.toml`) is 165 um by 251 um
-(41,438 um2). It has no DRC error in KLayout's deck or in Magic's rules, and
+The nominal passes of the mismatch run put the CDS output 2.2 nA (ff_cold),
+7.2 nA (tt), 11.0 nA (ss_hot) and 18.6 nA (ss_cold) under the pixel's own
+difference, and between 18.6 nA under and 3.8 nA over at the six 1.62 V
+conditions of decide_yield.
+
+The drawn core (`signoff run signoff/core.toml`) is 168 um by 266 um
+(44,584 um2). It has no DRC error in KLayout's deck or in Magic's rules, and
 LVS matches. Its own row, `core_read` (four pixels at 60 nA either side of
-a 1 uA threshold), reads 2 of 4 at tt, ss_hot and ff_cold on the extracted
-core, and 4 of 4 when the same bench ran on the schematic core. The planted layout fault
+a 1 uA threshold, with a real column), reads 4 of 4 at tt, ss_hot and
+ff_cold on the extracted core. The planted layout fault
 (`tests/faults/layout_iout_unit.patch`, one iout unit's drain on r) is
 caught by LVS, and the planted circuit fault
 (`tests/faults/memory_switch_phase.patch`) fails `function_typical`.
 
-The open rows share one cause. The layout adds about 35 fF of wiring on the
-output diode's node od and 20 fF on m, and the degenerated output diode no
-longer settles within the read window, so the CDS output reads 18 to 59 nA
-low in the nominal passes. On the schematic core the same error is within
-6 nA at every corner (`mc_split`, schematic, 8 samples), and the mismatch split by stage is in
-`doc/error_budget.rst`. The design failures met on the way, with every
-attempt at the open rows, are in `doc/failures.rst`. `doc/crossings.rst`
-holds the block benches at the crossings of the ranges.
+The extracted core first read 18 to 59 nA low and decided every +60 nA pixel
+of `core_read` dark. Splitting the read by device currents of the extracted
+netlist found the latch's own wiring, m coupled to the held gate, the output
+diode starting from the sample level and a replica node lighter than r, and
+each was mended (doc/design_review.rst, cases D1 to D5). The settling row
+stays open: the dark read after a full-scale one carries the pixel reset's
+own charge into the output diode, which discharges slowly at its standing
+current. The mismatch split by stage is in `doc/error_budget.rst`, and the
+design failures met on the way, with every attempt at the open row, are in
+`doc/failures.rst`. `doc/crossings.rst` holds the block benches at the
+crossings of the ranges.
 
 ## Using it
 
