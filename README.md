@@ -109,11 +109,11 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 The project root must be a lowercase path, because ngspice lowercases the
 path that d_cosim is given.
 
-On this machine (8 cores) `.ci/run` took 1115 s on a clean clone: 3 s for
-packages, under 1 s for the tool check, 13 s for the Python venv and 1099 s
-for `make test`. Of that, the channel's rows took 926 s (most of it the 400
-mismatch runs of `mc` on the extracted core), its planted fault 100 s, and
-the core's configuration about 40 s. On a 2-core machine expect about four
+On this machine (8 cores) `.ci/run` took 1058 s on a clean clone: 3 s for
+packages, under 1 s for the tool check, 12 s for the Python venv and 1043 s
+for `make test`. Of that, the channel's rows took 881 s (most of it the 400
+mismatch runs of `mc` on the extracted core), its planted fault 98 s, and
+the core's configuration about 35 s. On a 2-core machine expect about four
 times the signoff part.
 
 ## Layout of the repository
