@@ -73,7 +73,7 @@ HELD_APART = [{"m", "cmem.vg"}]
 
 # The memory switch has m and the held gate on its two columns. At the minimum pitch their strips and
 # stubs put 0.8 fF between them, which moved the held current by about 35 nA as m rose to the read level.
-SPREAD = {("cmem", "xs1"): 400}
+SPREAD = {("cmem", "XS1"): 400}
 
 FINGER_MAX = 5000
 TALL_LENGTH = 15000
@@ -408,7 +408,7 @@ def device_strips(device, count, flip=False):
     columns = [source if i % 2 == 0 else drain for i in range(count + 1)]
     if flip:
         columns.reverse()
-    spread = SPREAD.get((device["block"], device["name"]), 0)
+    spread = SPREAD.get((device["block"], device["name"].upper()), 0)
     return [mos_strip(device["type"], device["vt"], width, device["l"], columns, device["nets"][1], spread)]
 
 
@@ -607,7 +607,6 @@ def draw(core_ports, devices, out):
     cell = gdstk.Cell("core")
     tracks = []
     stubs = []
-    wires = []
     y = 0
     for k in range(len(layout) + 1):
         lower = routed(layout[k - 1][1], "up") if k > 0 else []
@@ -624,8 +623,7 @@ def draw(core_ports, devices, out):
         if k > 0:
             for net, x, ys, way, _ in layout[k - 1][1]:
                 if way == "up" and net in low_y:
-                    stubs.append((x, ys, low_y[net]))
-                    wires.append((net, x, min(ys, low_y[net]), max(ys, low_y[net])))
+                    stubs.append((net, x, ys, low_y[net]))
                     tracks.append((net, low_y[net], x))
         if k < len(layout):
             shapes, terminals = layout[k]
@@ -636,8 +634,7 @@ def draw(core_ports, devices, out):
                          [(t[0], t[1], t[2] + shift, t[3], t[4]) for t in terminals])
             for net, x, ys, way, _ in layout[k][1]:
                 if way == "down" and net in up_y:
-                    stubs.append((x, ys, up_y[net]))
-                    wires.append((net, x, min(ys, up_y[net]), max(ys, up_y[net])))
+                    stubs.append((net, x, ys, up_y[net]))
                     tracks.append((net, up_y[net], x))
             y += top - bottom
 
@@ -646,7 +643,7 @@ def draw(core_ports, devices, out):
             rect(cell, layer, x1, y1, x2, y2)
 
     # met2 stubs from each terminal to its track
-    for x, ys, yt in sorted(set(stubs)):
+    for x, ys, yt in sorted({stub[1:] for stub in stubs}):
         rect(cell, "met2", x - STUB_WIDTH // 2, min(ys, yt - 185), x + STUB_WIDTH // 2, max(ys, yt + 185))
         rect(cell, "via2", x - 100, yt - 100, x + 100, yt + 100)
 
@@ -662,7 +659,7 @@ def draw(core_ports, devices, out):
         return {first, second} in HELD_APART
 
     joints = place_trunks(levels, spans, [s for shapes, _ in layout for s in shapes if s[0] == "met4"],
-                          wires, apart)
+                          stubs, apart)
     ends = {key: list(xs) for key, xs in spans.items()}
     for net, x, low, high in joints:
         ends[(net, low)].append(x)
@@ -689,7 +686,7 @@ def draw(core_ports, devices, out):
     print(f"{out}: {len(devices)} devices in {len(layout)} rows, {x2 - x1:.1f} x {y2 - y1:.1f} um")
 
 
-def place_trunks(levels, spans, mim_met4, wires, apart):
+def place_trunks(levels, spans, mim_met4, net_stubs, apart):
     """met4 joins each net's tracks in order of height, each joint where the two tracks overlap or come nearest.
 
     A joint keeps clear of the stubs of every net that apart() says it must not couple to."""
@@ -709,7 +706,8 @@ def place_trunks(levels, spans, mim_met4, wires, apart):
         stubs = below + above
         y1, y2 = low - 600, high + 600
 
-        keep_out = [(wx - guard, w1, wx + guard, w2) for other, wx, w1, w2 in wires if apart(net, other)]
+        keep_out = [(sx - guard, min(ys, yt), sx + guard, max(ys, yt))
+                    for other, sx, ys, yt in net_stubs if apart(net, other)]
 
         def fits(x):
             return (x >= 0
