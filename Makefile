@@ -25,15 +25,17 @@ SIGNOFF_CONFIGS := $(MAIN_CONFIG) $(OTHER_CONFIGS)
 PENDING := signoff/pending
 BLOCK_DECKS := $(sort $(wildcard benches/blocks/*.sp benches/blocks/*.spice))
 
-.PHONY: all venv test pytest signoff run blocks clean
+.PHONY: all venv test pytest signoff run logic flow blocks clean
 
-all: rtl tables phases layout
+all: rtl tables phases layout model
 
 include mk/rtl.mk
 include mk/phases.mk
 include mk/tables.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/datasheet.mk
 
 venv: $(VENV_READY)
 
@@ -63,12 +65,22 @@ signoff:
 	if [ -f $(PENDING) ]; then cat $(PENDING); else echo "(no $(PENDING))"; fi; \
 	exit $$status
 
-# Each row's swing, the decision it should get and q, from the bench's own log
+# The model's binary image of a scene with a presence blob, then the transistor
+# column's reads at tt with each row's swing, the decision it should get and q
 run: all
 	@mkdir -p build/run
+	$(VVP) -n $(MODEL_BUILD)/frame_tb.vvp +params=$(MODEL_PARAMS) \
+		+frame=tests/cases/frame_scene.txt | tee build/run/model_scene.log
 	$(SIGNOFF) sim $(MAIN_CONFIG) function --corner tt | tee build/run/function_tt.log
 	@grep -h '^row [0-9]' build/signoff/channel.sim.function/spec/function/tt/run.log \
 		| tee -a build/run/function_tt.log
+
+# The logic bench and reset test in Icarus, and the sequencer through OpenROAD (about 1.5 min)
+logic: $(PYTHON_READY)
+	$(PYTHON) tools/logic_bench.py
+
+flow:
+	bash flow/run.sh
 
 # Block characterisation has no runner yet, so this lists the decks and fails.
 blocks:

@@ -40,7 +40,7 @@ while cycle < 9
   meas tran pd_rst avg v(pd0) from=$&t12 to=$&t14
   meas tran icds avg i(Viout) from=$&t12 to=$&t14
   let swing = pd_rst - pd_int
-  echo "linpoint $&swing $&icds"
+  echo "linpoint $&swing $&icds $&pd_rst"
   let cycle = cycle + 1
 end
 .endc

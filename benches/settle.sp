@@ -44,6 +44,7 @@ save v(tslot_v) v(tclk0_v) v(thold_v) i(Viout) v(holding) v(pd0)
 
 * at speed
 tran 1n 1.09u 0 1n
+wrdata settle_wave.txt i(Viout) v(pd0) v(tslot_v) v(tclk0_v)
 let ts = v(tslot_v)[0]
 let t0 = v(tclk0_v)[0]
 let th = v(thold_v)[0]

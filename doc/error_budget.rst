@@ -49,9 +49,14 @@ Allocation
        and ff_cold, so 3.3 nA at most
    * - Latch offset
      - 6
-     - Input offset through the reset node's transimpedance. r is about
-       18 fF and integrates for 31 ns, so 1 mV is about 0.6 nA.
-     - 3.95 mV from the latch block deck, 20 seeds at tt, so 2.3 nA
+     - Input offset through the reset node's transimpedance. r was taken
+       as about 18 fF integrating for 31 ns, so 1 mV would be about 0.6 nA.
+       The model bench measures r's effective capacitance on the extracted
+       core from r's slope against iout: 85 fF at tt, so 1 mV is 2.7 nA.
+     - 3.95 mV from the latch block deck, 20 seeds at tt, so 10.7 nA
+       with the measured 85 fF (2.3 nA with the 18 fF first assumed).
+       It does not enter offset_sigma, which is read at iout, but it
+       does enter decide_yield
    * - Systematic (mean)
      - 15 at most
      - Injection and kickback left after the replica node, the output copy
@@ -64,7 +69,10 @@ Allocation
 
 The four parts allocated add to about 17.5 nA. The estimates by hand add to
 about 15 nA, inside the allocation, but the virtual-ground copy is at its
-limit and the systematic line is already over its 15 nA.
+limit and the systematic line is already over its 15 nA. With r's measured
+85 fF the latch's share grows to about 10.7 nA, over its 6 nA, so the
+decisions carry more offset than the iout figure shows. decide_yield holds
+at all six conditions on the extracted core all the same.
 
 Measured
 --------
@@ -174,3 +182,15 @@ These are 40 samples on the extracted core (seeds 1 to 40), in nA. The
 extracted core's sigmas sit above the schematic's. Eight samples put the
 schematic's within about 25 %, and the rest of the difference has not been
 split by stage, because the extracted devices carry no block names.
+
+Noise
+-----
+
+The budget above holds mismatch and systematic terms only. A .noise
+estimate of the memory's sampling path (doc/datasheet.rst, Noise) puts the
+sampled noise at up to 38.7 nA rms at the output at tt, against 8.7 nA for
+sqrt(kT/C) times the memory's gm alone. Most of it is the memory's bias
+source J and its bias line. The figure is an upper estimate, because part of
+that noise is held in the sample and cancels at the read, but it is of the
+order of the 60 nA decision window, and no row or transient bench carries
+it. Filtering J's bias line is the first thing to try.

@@ -376,3 +376,24 @@ Device names lost in the extracted core
    into the pixel's share and the core's, and ``mc_split`` runs the same
    passes on the schematic core with the full split.
 
+
+Model
+-----
+
+Model 3.5 % off the transistors with x at vref
+   The model's first pixel fit held x at vdd - 0.15 V. In the column, x sits
+   4.4 mV lower at tt, because the virtual ground's conveyor draws about
+   4.4 uA through the bench's 1 kOhm on vref, so the readout works at
+   0.154 V and carries 2.7 % more current. agree_pct read 3.5 %. Fix: the
+   model bench reads x in its chain run and fits the pixel with x held there
+   (0.73 %).
+
+Storage capacitor at a tenth not seen by the model
+   The first planted fault for the model drew the storage MIM at a tenth of
+   its area. agree_pct moved only from 0.73 % to 0.94 %, because the error it
+   makes is the held gate following m through the switch overlap, which is
+   a gain error that the chain run measures too (copy_gain 0.987 to 0.916).
+   Fix: the fault draws the MIM at four times its area, which leaves the
+   memory short of settling in its sample slots, so the held current depends
+   on the level before the sample. The model's constant injection offset
+   cannot follow that, and agree_pct reads 3.1 %.

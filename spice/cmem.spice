@@ -32,12 +32,12 @@ XJ10 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8
 XJC m vcp j vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * memory transistor and cascode
-* gm about 50 uS at 6 uA, so 0.4 pF settles in about 9 ns; the 2 um cascode holds M1's drain as m moves
+* gm about 86 uS at 5.7 uA (tt), so 0.4 pF settles in about 5 ns; the 2 um cascode holds M1's drain as m moves
 XM1 d vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC m vcn d vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * storage
-* 14 um x 14 um, 0.4 pF: kT/C under 5 nA
+* 14 um x 14 um, 0.4 pF: sqrt(kT/C) of 0.1 mV, 8.7 nA through the memory gm
 XCS vg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * sample switch and dummy

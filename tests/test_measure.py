@@ -140,7 +140,7 @@ def test_post_prints_known_deviation(tmp_path):
     x = np.arange(9) * 0.025
     y = 1e-5 * x + 1e-7
     y[4] += 0.09e-6
-    text = "".join(f"linpoint {a:.6e} {b:.9e}\n" for a, b in zip(x, y))
+    text = "".join(f"linpoint {a:.6e} {b:.9e} 5.330000e-01\n" for a, b in zip(x, y))
     result = run_post(tmp_path, "ngspice output\n" + text)
     assert result.returncode == 0, result.stderr
     name, value = result.stdout.strip().split(" = ")
@@ -149,10 +149,11 @@ def test_post_prints_known_deviation(tmp_path):
 
 
 @pytest.mark.parametrize("log_text, set_dir", [
-    ("linpoint 0 0\nlinpoint 1 1\nlinpoint 2 2\n", False),
+    ("linpoint 0 0 0.53\nlinpoint 1 1 0.53\nlinpoint 2 2 0.53\n", False),
     (None, True),
-    ("linpoint 0 0\nlinpoint 0.1 1e-6\n", True),
-    ("linpoint 0 0\nlinpoint 0.1 1e-6\nlinpoint 0.2 x\n", True),
+    ("linpoint 0 0 0.53\nlinpoint 0.1 1e-6 0.53\n", True),
+    ("linpoint 0 0 0.53\nlinpoint 0.1 1e-6 0.53\nlinpoint 0.2 x 0.53\n", True),
+    ("linpoint 0 0\nlinpoint 0.1 1e-6\nlinpoint 0.2 2e-6\n", True),
     ("no tagged lines\n", True),
 ])
 def test_post_fails_on_bad_input(tmp_path, log_text, set_dir):

@@ -19,7 +19,7 @@ def main():
     if not log.is_file():
         raise ValueError(f"{log} does not exist")
 
-    points = read_points(log.read_text(errors="replace"), "linpoint", 2)
+    points = read_points(log.read_text(errors="replace"), "linpoint", 3)
     swing = [point[0] for point in points]
     current = [point[1] for point in points]
     print(f"dev_pct = {line_fit_deviation_pct(swing, current, FULL_SCALE_A):.4f}")

@@ -1,0 +1,414 @@
+wadcurrentcds datasheet
+=======================
+
+wadcurrentcds reads one column of 40 pixels in the current domain and decides,
+pixel by pixel, whether the correlated double-sampled (CDS) signal current is
+above a threshold current. It is the thresholding path of an always-on vision
+sensor that outputs a binary image for presence detection, on SKY130 at
+1.8 V.
+
+Each pixel's readout pfet works in triode with its drain held at vref by a
+virtual ground, so its current is linear in the photodiode voltage. A current
+memory stores the integrated current, the pixel is reset, and the difference
+between the stored and the reset current is the CDS output, free of the
+readout's threshold. An output mirror subtracts the threshold current copied
+from iref, the net current charges a small reset node (r), and a StrongARM
+latch decides its sign on the strobe. Full scale is 2 uA of CDS output. A
+SystemVerilog sequencer makes every phase from one clock at 16 times the
+pixel rate.
+
+Pins
+----
+
+The pins are those of the column (spice/column.spice). The benches wire out
+rows 0 to 9, and rows 10 to 39 are held off as line load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Type
+     - Function
+   * - pd0 to pd9
+     - analog
+     - photodiode nodes of the wired-out rows, where the bench's photocurrent
+       enters
+   * - sel_n0 to sel_n9
+     - digital in
+     - row select, active low, from the sequencer through kit buffers
+   * - rst0 to rst9
+     - digital in
+     - pixel reset, active high
+   * - colsel_n
+     - digital in
+     - column switch, active low
+   * - smp, smp_n
+     - digital in
+     - memory sample and its complement for the dummy switches
+   * - rd
+     - digital in
+     - connects the memory node m to the output diode
+   * - rrst
+     - digital in
+     - holds r and its replica at vrr
+   * - strobe
+     - digital in
+     - latch evaluation
+   * - q
+     - digital out
+     - decision, high for a pixel brighter than the threshold, held by an SR
+       latch until the next strobe
+   * - iout
+     - analog out
+     - test copy of the CDS output, sunk from a node held at vdd - 0.55 V
+   * - vref
+     - bias
+     - virtual-ground level, vdd - 0.15 V
+   * - vrst
+     - bias
+     - pixel reset level, vdd - 1.25 V
+   * - vrr
+     - bias
+     - reset-node level, vdd - 0.55 V
+   * - ibias
+     - bias
+     - 1 uA into the channel's bias diode
+   * - iref
+     - bias
+     - threshold reference, 1 uA nominal, 0.06 to 2 uA in use
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, and ground
+
+The sequencer (rtl/phase_seq.sv) has a clock input, an asynchronous active-low
+reset (rst_n, released in step with the clock), and the digital inputs above
+for 40 rows. A pixel takes 16 slots:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Slots
+     - Phase
+   * - 0 to 14
+     - row and column selected
+   * - 15, 0 to 5
+     - smp: the memory samples the integrated current
+   * - 6, 7
+     - pixel reset
+   * - 7 to 14
+     - rd: the memory's difference flows into the output diode
+   * - 15, 0 to 11
+     - rrst: r and its replica held at vrr
+   * - 14
+     - strobe, and q is latched
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+   * - Supply vdd (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+   * - Pixel rate (Mpixel/s)
+     -
+     - 4
+     -
+   * - Clock (MHz)
+     -
+     - 64
+     -
+   * - Threshold iref (uA)
+     - 0.06
+     - 1
+     - 2
+
+The simulation corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with high resistors and
+capacitors on the slow corners and low ones on the fast corner. The decision
+row also runs at 1.62 V at both ends of the temperature range on tt, ss and
+ff, which includes fast and hot at low supply.
+
+Results
+-------
+
+Each row of the specification with its limit, its worst value and the corner
+of that value. The source says where the figure comes from: the extracted
+core (the drawn virtual ground, memory, output mirror and latch as Magic
+extracts them with capacitance, with schematic pixels and column switch),
+the schematic, the model, or the logic and flow tools. Every transistor
+figure is from ``signoff run signoff/channel.toml`` in the clean-clone CI
+run of this revision, with mismatch seeds 1 to 40 where the row has
+samples. The logic rows come from the ``logic`` bench (tools/logic_bench.py)
+and the flow rows from ``flow`` (flow/run.sh) in the same run. The flow's
+fast Liberty is the kit's fastest view, 30 mV short of 1.98 V, and its slow
+view (100 C) lies beyond the channel's slow end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 20 18
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - function_typical: right decisions of 8 reads, whole column
+     - at least 8
+     - 8
+     - tt
+     - extracted core
+   * - function: the same at every corner
+     - at least 8
+     - 8
+     - every corner
+     - extracted core
+   * - offset_sigma: CDS offset sigma, 40 samples
+     - at most 20 nA
+     - 17.5 nA
+     - ff_cold (13.8 tt, 9.9 ss_hot, 14.8 ss_cold)
+     - extracted core
+   * - decide_yield: right at 60 nA either side, 40 samples
+     - at least 0.95
+     - 1
+     - all six 1.62 V conditions
+     - extracted core
+   * - settling: error at the strobe, 4 Mpixel/s
+     - at most 20 nA
+     - 62.3 nA, not met
+     - ss_hot
+     - extracted core
+   * - linearity: deviation from a line over the swing
+     - at most 4 %
+     - 2.88 %
+     - ss_cold (0.90 tt, 0.78 ss_hot, 1.24 ff_cold)
+     - extracted core
+   * - vg_phase_margin: virtual-ground loop with the column
+     - at least 45 deg
+     - 58.1 deg
+     - ff_cold
+     - schematic vg and memory with the extracted wiring of x and m
+   * - power: full scale, 4 Mpixel/s
+     - at most 70 uW
+     - 68.1 uW
+     - tt
+     - extracted core
+   * - startup: x against vref 2 us after the ramp
+     - at most 10 mV
+     - 0.89 mV
+     - ss_cold
+     - extracted core
+   * - model_agreement: model against transistors on the CDS transfer
+     - at most 2 %
+     - 0.73 %
+     - tt
+     - model and extracted core
+   * - logic_bench: failures of the bench around the model
+     - 0
+     - 0
+     - none (logic)
+     - RTL and model in Icarus
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     - none (logic)
+     - RTL and model in Icarus
+   * - flow_violations: routing DRC and antenna
+     - 0
+     - 0
+     - none (flow)
+     - OpenROAD, sky130hd
+   * - flow_slack_slow: worst setup or hold, 5 % derate, 12.5 ns
+     - at least 0 ns
+     - 0.836 ns (hold)
+     - ss, 1.60 V, 100 C Liberty
+     - OpenROAD, sky130hd
+   * - flow_slack_fast: the same at the fast corner
+     - at least 0 ns
+     - 0.198 ns (hold)
+     - ff, 1.95 V, -40 C Liberty
+     - OpenROAD, sky130hd
+   * - offset_sigma_stretch (stretch)
+     - at most 10 nA
+     - 17.5 nA, missed
+     - ff_cold
+     - extracted core
+   * - settling_8mps (stretch)
+     - at most 20 nA
+     - 410 nA, missed
+     - ss_hot
+     - extracted core
+
+The settling row is not met. The dark read after a full-scale one carries the
+pixel reset's own charge into the output diode, which discharges slowly at
+its standing current. The five attempts and their figures are in
+doc/failures.rst, and the row stands in signoff/pending.
+
+The offset figures are sigmas of the CDS output at iout, at the threshold
+level of light, over 40 fixed-seed mismatch samples. The nominal passes of the
+same runs put the CDS output 2.2 nA (ff_cold), 7.2 nA (tt), 11.0 nA (ss_hot)
+and 18.6 nA (ss_cold) under the pixel's own difference. The mismatch run at
+ff_cold itself (1.98 V) also reads the two decisions, although decide_yield
+is judged at 1.62 V only. There, sample 5 (offset -34.6 nA) decides its
+bright pixel dark, so 39 of 40 samples decide right at 1.98 V and -20 C.
+
+Model figures
+-------------
+
+The real-number model (model/channel_model.sv) takes the pixel's triode
+equation with U0 and U1, the chain gain from the pixel's difference current
+to iout, the memory's injection offset, the threshold copy and the latch
+offset referred through r from block simulations of the extracted core at
+the same corner, made by the ``model`` bench (tools/model_bench.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Parameter
+     - tt
+     - From
+   * - beta
+     - 76.37 uA/V2
+     - readout triode fit, pixel with x held at the virtual ground's level
+   * - vt
+     - 928.2 mV
+     - the same fit
+   * - u0, u1
+     - -0.259 /V, 0.455 /V2
+     - the same fit, rms error 0.012 %
+   * - vref
+     - 1645.97 mV
+     - x as the virtual ground holds it in the chain run
+   * - copy_gain
+     - 0.9866
+     - chain from the pixel's difference to iout, read level stepped 0 to 2 uA
+   * - i_inj
+     - 4.38 nA
+     - the same line at zero difference
+   * - th_gain
+     - 1.0030
+     - decision flip points at iref 0.5 and 1.5 uA
+   * - c_r
+     - 84.8 fF
+     - r's slope against iout near the flip
+   * - v_latch
+     - -1.17 mV
+     - flip-point intercept times t_int / c_r
+
+With these parameters the model's CDS transfer is within 14.7 nA of the
+transistor column's on the linearity bench's eight light levels (0.73 % of
+full scale, at the dimmest level, 319.3 nA against 334.0 nA). The model sits
+10 to 15 nA low over the whole range, because the transistors' intercept is
+about 16 nA against the chain's 4.4 nA. The frame figures at tt are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - tt
+     - Frame
+   * - Frame FPN
+     - 0.109 % (2.2 nA)
+     - uniform, every pixel at the threshold level of light
+   * - Linearity
+     - 1.74 %
+     - ramp from dark to full scale over 1,600 pixels
+   * - Gain
+     - 11.38 uA/V
+     - the same ramp
+
+The parameters are in model/params_tt.txt, and the ``model`` bench of
+``signoff run`` prints the same frame figures at tt. Frame FPN is the sigma of the CDS output over a uniform frame at the
+threshold level of light, in % of full scale. The frame's pixels carry random
+readout thresholds with the kit's sigma for the readout stack (4.12 mV) and
+nothing else, because the model's chain is one column's and has no mismatch
+of its own. Linearity is the largest deviation from a straight line over a
+ramp of light from dark to full scale across the 1,600 pixels. These are
+model figures, from ``make model-frames`` with the parameters at tt
+(model/params_tt.txt).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the sampled noise is an estimate from a .noise analysis of the
+memory's sampling path (benches/blocks/ktc_noise.sp, schematic blocks, ``signoff
+sim benches/blocks/blocks.toml ktc --corner tt,ss_hot``). With the sample switch
+closed, the noise at the storage gate is integrated from 1 MHz to 100 GHz and
+referred to the output through the memory's gm (85.7 uS at tt). The lower
+bound leaves out noise slower than the 110 ns from sample to read, which CDS
+cancels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Estimate
+     - tt
+     - ss_hot
+   * - Storage gate, all sources
+     - 452 uV
+     - 482 uV
+   * - At the output, all sources
+     - 38.7 nA rms
+     - 37.1 nA rms
+   * - Memory transistor, cascode and switch only
+     - 13.8 nA rms
+     - 12.8 nA rms
+   * - sqrt(kT/C) times gm, by hand
+     - 8.7 nA rms
+     - 8.0 nA rms
+
+Most of the estimate is the memory's bias source J and its bias line, whose
+noise reaches m through J's ten units. Part of it between about 1 and 8 MHz
+is also held in the sample and cancels at the read, which .noise cannot show,
+so 38.7 nA is an upper estimate. It is not part of any row, and no transient
+bench carries it.
+
+Curves
+------
+
+The curves are made by ``make datasheet-plots`` (tools/datasheet_plots.py)
+from the runs named in each caption.
+
+.. figure:: img/datasheet_transfer.png
+
+   CDS transfer at the four corners, extracted core (``signoff sim
+   signoff/channel.toml linearity --corner tt,ss_hot,ss_cold,ff_cold``).
+
+.. figure:: img/datasheet_linearity.png
+
+   Deviation of each light level from the least-squares line, in % of full
+   scale, from the same runs.
+
+.. figure:: img/datasheet_offset.png
+
+   CDS offset of the 40 mismatch samples at ff_cold, the worst corner of
+   offset_sigma, extracted core (``signoff sim signoff/channel.toml mc
+   --corner ff_cold --samples 40``, sigma 17.50 nA, mean -1.65 nA).
+
+.. figure:: img/datasheet_settle.png
+
+   iout at ss_hot over a dark, a full-scale and a dark read, extracted core
+   (``signoff sim signoff/channel.toml settle --corner ss_hot``). The strobe
+   instants are marked, and switching spikes are clipped.
+
+.. figure:: img/datasheet_fpn.png
+
+   CDS output of every pixel of the uniform frame less the frame's mean,
+   model at tt (``make model-frames``).

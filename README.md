@@ -38,8 +38,11 @@ schematic. signoff's own wording says "on the schematic" for these rows,
 because some cells of the netlist are schematic. The virtual ground's loop
 must be opened inside the core, so `vg_loop` runs the virtual ground and the
 memory from their schematics with the wiring that extraction finds on x and
-m. The real-number model does not exist yet. A row that is not met, or whose
-part is not built, stands in `signoff/pending` with its reason.
+m. The model's agreement compares the real-number model, with parameters
+from block runs of the extracted core, against the transistor column at tt.
+A row that is not met stands in `signoff/pending` with its reason.
+`doc/datasheet.rst` holds the same figures with the pins, operating
+conditions and main curves.
 
 | Row | Limit | Worst value | Where | Status | Source |
 |---|---|---|---|---|---|
@@ -52,9 +55,11 @@ part is not built, stands in `signoff/pending` with its reason.
 | vg_phase_margin | at least 45 deg | 58.1 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
 | power (full scale, 4 Mpixel/s) | at most 70 uW | 68.1 uW | tt | met | extracted core |
 | startup (x against vref after the ramp) | at most 10 mV | 0.89 mV | ss_cold | met | extracted core |
-| model_agreement | at most 2 % | | | not built |  |
-| logic_bench, logic_reset | 0 | | | not built |  |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | not built |  |
+| model_agreement (model against transistors on the CDS transfer) | at most 2 % | 0.73 % | tt | met | model and extracted core |
+| logic_bench (failures around the model) | 0 | 0 | | met | Icarus |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | met | Icarus |
+| flow_violations | 0 | 0 | | met | OpenROAD |
+| flow_slack_slow, flow_slack_fast (5 % derate, 12.5 ns clock) | at least 0 ns | 0.836 ns, 0.198 ns | slow, fast | met | OpenROAD |
 | offset_sigma_stretch (stretch) | at most 10 nA | 17.5 nA | ff_cold | missed | extracted core |
 | settling_8mps (stretch) | at most 20 nA | 410 nA | ss_hot | missed | extracted core |
 
@@ -70,7 +75,13 @@ a 1 uA threshold, with a real column), reads 4 of 4 at tt, ss_hot and
 ff_cold on the extracted core. The planted layout fault
 (`tests/faults/layout_iout_unit.patch`, one iout unit's drain on r) is
 caught by LVS, and the planted circuit fault
-(`tests/faults/memory_switch_phase.patch`) fails `function_typical`.
+(`tests/faults/memory_switch_phase.patch`) fails `function_typical`. Two more
+faults guard the model and the logic. The memory's storage capacitor drawn
+at four times its area (`tests/faults/storage_mim_fourfold.patch`) leaves
+the memory short of settling in its sample slots, which the model's constant
+injection offset cannot follow, and fails `model_agreement` (3.1 %). rd held
+through slot 15, so that it overlaps the next smp by one slot
+(`tests/faults/logic_smp_rd_overlap.patch`), fails `logic_bench`.
 
 The extracted core first read 18 to 59 nA low and decided every +60 nA pixel
 of `core_read` dark. Splitting the read by device currents of the extracted
@@ -87,10 +98,15 @@ crossings of the ranges.
 ## Using it
 
 ```
-make run        # the whole column with its sequencer at tt, each row's light, expected decision and q
-make test       # build, pytest, then signoff run on every configuration in signoff/
-make layout     # build/gds/core.gds from layout/core.py and the block netlists
-make crossings  # each block's bench at the crossings of the ranges, into doc/crossings.rst
+make run             # the model's binary image of a 40 x 40 scene, then the transistor column at tt
+make test            # build, pytest, then signoff run on every configuration in signoff/
+make layout          # build/gds/core.gds from layout/core.py and the block netlists
+make model-frames    # the model's frame FPN and linearity, and the scene's image
+make model-params    # model/params_tt.txt from the model bench at tt
+make logic           # the logic bench around the model and the reset test, in Icarus
+make flow            # the sequencer through the stock OpenROAD flow (about 1.5 min)
+make datasheet-plots # the datasheet's curves in doc/img/ from their runs
+make crossings       # each block's bench at the crossings of the ranges, into doc/crossings.rst
 ```
 
 `make` alone builds the sequencer for ngspice's d_cosim, the recorded
@@ -122,9 +138,11 @@ times the signoff part.
 |---|---|
 | `spice/` | one block a file (pixel, colsw, vg, cmem, outmirror, latch) and the levels above (core, column); spice/core.spice is the drawn core's LVS schematic |
 | `layout/` | the gdstk script that draws the core, and the script that plots it |
-| `rtl/` | the phase sequencer and its Icarus self-check |
+| `rtl/` | the phase sequencer, its Icarus self-check, the logic bench around the model and the reset test |
+| `model/` | the real-number model of the column, the frame and transfer testbenches, and the parameters at tt |
+| `flow/` | the script, configuration and constraints that take the sequencer through OpenROAD |
 | `benches/` | the ngspice benches that the specification's rows name, their shared fixture, the core's own bench, and the block benches with their configuration (`benches/blocks/blocks.toml`, not run by CI) |
-| `tools/` | gm/ID tables, the U0/U1 fit, the sequencer edge recorder, and the measurement code of the bench post-scripts |
+| `tools/` | gm/ID tables, the U0/U1 fit, the sequencer edge recorder, the model and logic benches, the frame generator, the datasheet plots, and the measurement code of the bench post-scripts |
 | `signoff/` | the channel's configuration with its locked limits, the drawn core's configuration, and the pending list |
 | `tests/` | pytest, planted faults (`tests/faults/`) and the project's own test inputs (`tests/cases/`) |
 | `doc/` | error budget, design review, failure log, crossing runs, the datasheet plots and the layout picture |
