@@ -8,15 +8,11 @@ FRAME_CASES := $(foreach frame,$(FRAMES),tests/cases/frame_$(frame).txt)
 
 .PHONY: model model-frames model-params frames
 
-model: $(MODEL_BUILD)/frame_tb.vvp $(MODEL_BUILD)/transfer_tb.vvp
+model: $(MODEL_BUILD)/frame_tb.vvp
 
 $(MODEL_BUILD)/frame_tb.vvp: $(MODEL_SOURCES) model/frame_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s frame_tb -o $@ $^
-
-$(MODEL_BUILD)/transfer_tb.vvp: model/channel_pkg.sv model/transfer_tb.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s transfer_tb -o $@ $^
 
 # The committed frames, rewritten only on request
 frames: tools/make_frames.py $(PYTHON_READY)

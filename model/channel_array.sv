@@ -75,7 +75,7 @@ module channel_array
         line_number = 0;
         while ($fgets(line, file) > 0) begin
             line_number++;
-            if (line.len() == 0 || line[0] == "#" || line == "\n")
+            if (!is_data_line(line))
                 continue;
             code = $sscanf(line, "%d %d %f %f %s", row, col, light, shift, expected_mark);
             if (code != 5 || row < 0 || row >= ROWS || col < 0 || col >= COLUMNS)

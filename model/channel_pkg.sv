@@ -22,6 +22,11 @@ package channel_pkg;
 
     localparam int PARAM_COUNT = 12;
 
+    // Parameter and frame files: blank lines and '#' comments carry no data
+    function automatic bit is_data_line(string line);
+        return !(line.len() == 0 || line[0] == "#" || line == "\n");
+    endfunction
+
     // Icarus mishandles case on strings and constant string arrays, so names go through ifs
     function automatic int name_index(string name);
         if (name == "vdd")       return 0;
@@ -59,7 +64,7 @@ package channel_pkg;
         line_number = 0;
         while ($fgets(line, file) > 0) begin
             line_number++;
-            if (line.len() == 0 || line[0] == "#" || line == "\n")
+            if (!is_data_line(line))
                 continue;
             code = $sscanf(line, "%s %f", name, value);
             if (code != 2)

@@ -23,7 +23,7 @@ module transfer_tb;
         points = 0;
         while ($fgets(line, file) > 0) begin
             line_number++;
-            if (line.len() == 0 || line[0] == "#" || line == "\n")
+            if (!is_data_line(line))
                 continue;
             code = $sscanf(line, "%f %f", pd_rst, pd_int);
             if (code != 2)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import NUMBER, line_fit_deviation_pct, read_points  # noqa: E402
+from measure import line_fit_residuals_pct, read_figure, read_points  # noqa: E402
 
 FULL_SCALE_A = 2e-6
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -45,20 +45,6 @@ def read_linpoints(text):
     raise ValueError(errors[0])
 
 
-def read_figure(text, name):
-    """The one value printed as 'name = number' in a run log."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"expected one line '{name} = number', found {len(found)}")
-    if not NUMBER.fullmatch(found[0]):
-        raise ValueError(f"{name} is not a number: {found[0]!r}")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is out of range: {found[0]!r}")
-    return value
-
-
 def read_signoff_value(values_csv, row, where):
     """A figure from signoff's spec/values.csv, by row name and the condition before the where column's comma."""
     with open(values_csv, newline="") as handle:
@@ -87,12 +73,7 @@ def netlist_source(run):
 
 def residuals_pct(swing, current):
     """Each point's distance from the least-squares line, in % of full scale."""
-    largest = line_fit_deviation_pct(swing, current, FULL_SCALE_A)
-    slope, intercept = np.polyfit(swing, current, 1)
-    residual = 100 * (current - (slope * swing + intercept)) / FULL_SCALE_A
-    if not math.isclose(np.max(np.abs(residual)), largest, rel_tol=1e-6, abs_tol=1e-9):
-        raise ValueError(f"residuals disagree with the line fit: {np.max(np.abs(residual))} against {largest}")
-    return residual
+    return line_fit_residuals_pct(swing, current, FULL_SCALE_A)
 
 
 def largest_residual(swing, residual):

@@ -17,7 +17,7 @@ TOOLS = Path(__file__).resolve().parent
 ROOT = TOOLS.parent
 sys.path.insert(0, str(TOOLS))
 import spice_run  # noqa: E402
-from measure import read_points  # noqa: E402
+from measure import line_fit, read_figure, read_points  # noqa: E402
 from u0u1_fit import fit_u0u1, triode_current  # noqa: E402
 
 FULL_SCALE_A = 2e-6
@@ -164,18 +164,8 @@ class Line:
 
 def fit_line(x, y):
     """Least-squares line through (x, y) with its largest residual."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
-        raise ValueError("a line needs two or more points in equal 1-D arrays")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("line input holds a non-finite value")
-    if np.ptp(x) == 0:
-        raise ValueError("line input has a single x value")
-    matrix = np.column_stack([x, np.ones_like(x)])
-    slope, intercept = np.linalg.lstsq(matrix, y, rcond=None)[0]
-    residual = y - (slope * x + intercept)
-    return Line(float(slope), float(intercept), float(np.max(np.abs(residual))))
+    slope, intercept, residual = line_fit(x, y)
+    return Line(slope, intercept, float(np.max(np.abs(residual))))
 
 
 def fit_pixel(pd, current, vdd, vx):
@@ -294,49 +284,53 @@ def pixel_sweep(workdir, root, header, netlist, vx, name):
     return pd[order], current[order]
 
 
-def run_icarus(workdir, name, sources, plusargs):
-    workdir = Path(workdir)
-    binary = workdir / f"{name}.vvp"
-    commands = [
-        ["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
-        ["vvp", "-n", str(binary)] + plusargs,
-    ]
-    output = ""
-    for command in commands:
-        try:
-            result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise BenchError(f"{command[0]} did not run: {error}") from error
-        output = result.stdout + result.stderr
-        log = workdir / f"{name}.{command[0]}.log"
-        log.write_text(output)
-        if result.returncode != 0 or "error" in output.lower() or "fatal" in output.lower():
-            raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {log}")
+def run_tool(command, workdir, log):
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{command[0]} did not run: {error}") from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or "error" in output.lower() or "fatal" in output.lower():
+        raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {log}")
     return output
+
+
+def build_icarus(workdir, name, sources):
+    binary = Path(workdir) / f"{name}.vvp"
+    run_tool(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
+             workdir, Path(workdir) / f"{name}.iverilog.log")
+    return binary
+
+
+def run_icarus(workdir, binary, name, plusargs):
+    return run_tool(["vvp", "-n", str(binary)] + plusargs, workdir, Path(workdir) / f"{name}.vvp.log")
 
 
 def run_transfer(workdir, params_path, levels):
     levels_path = Path(workdir) / "levels.txt"
     levels_path.write_text("".join(f"{rst:.6f} {integrated:.6f}\n" for rst, integrated in levels))
-    output = run_icarus(workdir, "transfer", MODEL_SOURCES,
-                        [f"+params={params_path}", f"+levels={levels_path}"])
+    binary = build_icarus(workdir, "transfer", MODEL_SOURCES)
+    output = run_icarus(workdir, binary, "transfer", [f"+params={params_path}", f"+levels={levels_path}"])
     return parse_transfer(output, len(levels))
 
 
 def parse_frame(text, names):
+    try:
+        return {name: read_figure(text, name) for name in names}
+    except ValueError as error:
+        raise BenchError(f"the frame run: {error}") from error
+
+
+def run_frames(workdir, params_path, wanted):
+    """The model's frames at this corner, each giving the figures named for it."""
+    binary = build_icarus(workdir, "frame", FRAME_SOURCES)
     figures = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"the frame run printed {name} {len(found)} times")
-        figures[name] = float(found[0])
+    for frame, names in wanted.items():
+        output = run_icarus(workdir, binary, f"frame_{frame}",
+                            [f"+params={params_path}", f"+frame={FRAMES / f'frame_{frame}.txt'}"])
+        figures.update(parse_frame(output, names))
     return figures
-
-
-def run_frame(workdir, params_path, frame, names):
-    output = run_icarus(workdir, f"frame_{frame}", FRAME_SOURCES,
-                        [f"+params={params_path}", f"+frame={FRAMES / f'frame_{frame}.txt'}"])
-    return parse_frame(output, names)
 
 
 def main():
@@ -446,9 +440,9 @@ def main():
         figures[f"cds_na_{index + 1}"] = f"{1e9 * icds[index]:.5g}"
 
     # The model's own frames at this corner
-    figures["frame_fpn_pct"] = f"{run_frame(workdir, params_path, 'uniform', ['fpn_pct'])['fpn_pct']:.4g}"
-    figures["frame_linearity_pct"] = (
-        f"{run_frame(workdir, params_path, 'ramp', ['linearity_pct'])['linearity_pct']:.4g}")
+    frames = run_frames(workdir, params_path, {"uniform": ["fpn_pct"], "ramp": ["linearity_pct"]})
+    figures["frame_fpn_pct"] = f"{frames['fpn_pct']:.4g}"
+    figures["frame_linearity_pct"] = f"{frames['linearity_pct']:.4g}"
     figures["runtime_s"] = f"{time.monotonic() - started:.0f}"
     for name, value in figures.items():
         print(f"{name} = {value}")
