@@ -18,9 +18,8 @@ XDPS1 rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps
 XDPS2 rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the standing source unit
 XDPC rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the threshold copy cascode
 * Held off, these fall short of the same devices conducting on r, and r has 6 fF more route in the core.
-* An off pfet makes up the devices and half the route. Matched in full, the decisions at ff, 1.62 V and 85 C
-* moved 13 nA bright.
-XDTRIM rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ about 8.5 fF, 3 fF short of r with its route, which centres the decisions between ss and ff at 85 C
+* An off pfet makes up the difference. It is 0.5 um long because at 0.15 um it leaked 26 nA into rp at ff, 1.62 V and 85 C.
+XDTRIM rp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ drain capacitance of r's devices and route
 
 * low clamps
 * A bright pixel or the strobe's kick pulls r down until this follower from vrr takes over, so the r copy

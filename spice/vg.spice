@@ -5,12 +5,16 @@
 XB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pfet bias line
-XB1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1 pbd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak inversion, so the standing source still saturates at 0.15 V
-XB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB2 pbd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* standing source line filter, 1 us as on J's line
+XRP pbd pb vss sky130_fd_pr__res_high_po w=0.6 l=906 $ 500 kOhm
+XCP pb vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, bottom plate on vdd
 
 * cascode bias
-XB3 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB3 vcn pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W/L 1/33 puts n1 and n2 near 0.4 V, so N1 and N2 stay saturated at ff and 85 C while C2 still has room at m's sample level
 XB4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -23,8 +27,10 @@ XS4 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.
 XS5 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * conveyor sink bias
-XB5 nbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB6 nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB5 nbsd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB6 nbsd nbsd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN nbsd nbs vss sky130_fd_pr__res_high_po w=0.6 l=906 $ 500 kOhm
+XCN nbs vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * conveyor pair
 * 60 um2 each, 1.07 mV offset sigma; 4 uA in weak inversion gives x about 110 uS, which keeps its pole above 40 MHz
