@@ -62,6 +62,10 @@ let pixel = abs(pix_s) - abs(pix_r)
 let pixel_nom = pixel
 let below = pixel - 60e-9
 let above = pixel + 60e-9
+* at the low end of the threshold range the bright pass would ask for a negative threshold
+if below lt 0
+  let below = 0
+end
 set ibelow = "$&below"
 set iabove = "$&above"
 let pixel_na = pixel*1e9
@@ -96,6 +100,14 @@ let half = 0.5*v(vdd)[0]
 let ok = (tran2.q_bright gt half)*(q_dark lt half)
 echo "offset_na = $&offset"
 echo "decide_ok = $&ok"
+
+* The systematic line is read with r near balance, from the mean of the two decision passes, because
+* with the nominal pass's fixed 1 uA threshold r swings far in the window and pulls od through the r cascodes.
+* In a sample run those passes carry the sample's offset, so it is printed for the nominal run only.
+if $mmsample eq 0
+  let sys_bal = (0.5*(tran2.s_mc + s_mc3) - tran1.pixel_nom)*1e9
+  echo "sys_bal_na = $&sys_bal"
+end
 
 * the offset split into the pixel's own share and the core's
 let d_pixel = tran2.d_pixel_na

@@ -4,7 +4,8 @@
 // every output is a flop loaded from the decode of that slot, so the first edge
 // after reset shows slot 0 of row 0 and no output can glitch. The memory samples
 // from slot 15 and the reset node is held from slot 15, so m and r are never left
-// floating between pixels; rrst is also asserted while rst_n is low.
+// floating between pixels. Both are also held while rst_n is low, so the memory's
+// filtered bias line settles at its working level before the first pixel.
 `timescale 1ns / 1ps
 
 module phase_seq #(
@@ -47,8 +48,8 @@ module phase_seq #(
             sel_n     <= '1;
             rst       <= '0;
             colsel_n  <= 1'b1;
-            smp       <= 1'b0;
-            smp_n     <= 1'b1;
+            smp       <= 1'b1;
+            smp_n     <= 1'b0;
             rd        <= 1'b0;
             rrst      <= 1'b1;
             strobe    <= 1'b0;

@@ -175,7 +175,7 @@ def test_sequencer_slot_table(tmp_path):
     cycles = 3
     reset, edges = phases.parse_dump(phases.run_dump(cycles * 16, tmp_path))
     assert len(edges) == cycles * 16
-    assert reset == with_level(IDLE, "rrst", 1)
+    assert reset == with_level(with_level(with_level(IDLE, "rrst", 1), "smp", 1), "smp_n", 0)
 
     def expected(slot):
         selected = int(slot <= 14)
@@ -189,5 +189,5 @@ def test_sequencer_slot_table(tmp_path):
     include = phases.build_include(reset, edges, cycles)
     assert source_block(include, "strobe")[1] == (
         "+ {tclk0+14*tslot+tshift(14)+0.2n} 0 {tclk0+14*tslot+tshift(14)+0.4n} {vdd}")
-    # one line of header, the first rise, then a fall and a rise each cycle
-    assert len(source_block(include, "smp")) == 2 + 2 * cycles
+    # smp is high from reset, so one line of header, then a fall and a rise each cycle
+    assert len(source_block(include, "smp")) == 1 + 2 * cycles

@@ -80,12 +80,19 @@ meas tran pix_s find $pix at=$t6
 meas tran pix_r avg $pix from=$t12 to=$t14
 meas tran copy_s find $copy at=$t6
 meas tran copy_r avg $copy from=$t12 to=$t14
+meas tran bias_s find $bias at=$t6
 meas tran bias_r avg $bias from=$t12 to=$t14
+meas tran mem_s find $mem at=$t6
 meas tran mem_r avg $mem from=$t12 to=$t14
 meas tran clamp_r avg $clamp from=$t12 to=$t14
 let pixel = abs(pix_s) - abs(pix_r)
 let copied = copy_s - copy_r
 let read = abs(bias_r) + clamp_r - mem_r - copy_r
+* the memory stage in two: J moving between the sample and the read, and the held current moving
+let sys_bias_na = (abs(bias_r) - abs(bias_s))*1e9
+let sys_hold_na = (mem_s - mem_r)*1e9
+echo "sys_bias_na = $&sys_bias_na"
+echo "sys_hold_na = $&sys_hold_na"
 let split_nom = vector(4)
 let split_nom[0] = pixel
 let split_nom[1] = copied - pixel

@@ -36,9 +36,9 @@ module phase_seq_check #(
         return (^{sel_n, rst, colsel_n, smp, smp_n, rd, rrst, strobe}) !== 1'bx;
     endfunction
 
-    // reset levels: every switch open but the reset node's
+    // reset levels: every switch open but the memory's and the reset node's
     function automatic bit reset_levels();
-        return sel_n == '1 && rst == '0 && colsel_n && !smp && smp_n && !rd && rrst && !strobe;
+        return sel_n == '1 && rst == '0 && colsel_n && smp && !smp_n && !rd && rrst && !strobe;
     endfunction
 
     // Slot table as {select, smp, rst, rd, rrst, strobe}

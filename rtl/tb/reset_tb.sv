@@ -67,8 +67,8 @@ module reset_tb;
         if (index < 2 * ROWS)
             return 1'b0;
         if (index == 2 * ROWS)     return 1'b1;
-        if (index == 2 * ROWS + 1) return 1'b0;
-        if (index == 2 * ROWS + 2) return 1'b1;
+        if (index == 2 * ROWS + 1) return 1'b1;
+        if (index == 2 * ROWS + 2) return 1'b0;
         if (index == 2 * ROWS + 3) return 1'b0;
         if (index == 2 * ROWS + 4) return 1'b1;
         if (index == 2 * ROWS + 5) return 1'b0;
