@@ -346,39 +346,99 @@ Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in
-transient, so the sampled noise is an estimate from a .noise analysis of the
-memory's sampling path (benches/blocks/ktc_noise.sp, schematic blocks, ``signoff
-sim benches/blocks/blocks.toml ktc --corner tt,ss_hot``). With the sample switch
-closed, the noise at the storage gate is integrated from 1 MHz to 100 GHz and
-referred to the output through the memory's gm (85.7 uS at tt). The lower
-bound leaves out noise slower than the 110 ns from sample to read, which CDS
-cancels.
+transient, so the sampled noise at the decision is an estimate from .noise
+(benches/noise.sp with tools/noise_cds.py, row noise_cds). The bench holds
+the whole column in DC states. In the sampling state (smp and rrst high, rd
+low, the pixel selected at threshold light and out of reset) it takes the
+tracked noise of the storage gate from 1 kHz to 100 GHz. In the reading
+state (rd high, the gate held at its sampled level, the pixel at its reset
+level, r's reset switch open) it takes the noise current into r, which is
+r's copy less the threshold copy. The held gate noise reaches the decision
+through the memory's gm and the output mirror (83.9 uS at tt), and the read
+current is averaged over the window of slots 12 and 13, a weight of
+sinc(pi f Tw) with Tw = 31.25 ns.
+
+Each noise generator is taken in both states and combined per
+frequency as a_s^2 + a_r^2 - 2 a_s a_r cos(2 pi f T), where a_s and a_r are
+its two amplitudes at the decision and T = 109.4 ns (7 slots) runs from the
+end of the sample to the centre of the window. The estimate assumes that the
+two transfers are in phase and of the same sign, because the output is the
+stored value less the live one. Noise well below 1.5 MHz therefore cancels,
+and noise near 4.6 MHz adds with twice its power. A generator that reaches
+only one state, such as the threshold mirror and the iref generator, adds
+plainly. The pixel's reset noise does not cancel, because the integrated and
+the reset sample come from different resets. It is added once through each
+state's transfer from pd, with kT/C taken from .noise of pd while the pixel
+is held in reset (537 uV at tt, 14.4 fF). In this bench ibias and iref come
+from kit mirrors, so the bias generators' noise is part of the figure.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Estimate
+   * - Part (nA rms, each alone)
      - tt
      - ss_hot
-   * - Storage gate, all sources
-     - 452 uV
-     - 482 uV
-   * - At the output, all sources
-     - 38.7 nA rms
-     - 37.1 nA rms
-   * - Memory transistor, cascode and switch only
-     - 13.8 nA rms
-     - 12.8 nA rms
-   * - sqrt(kT/C) times gm, by hand
-     - 8.7 nA rms
-     - 8.0 nA rms
+   * - Sampled noise at the decision, extracted core
+     - 20.6
+     - 19.0
+   * - Sampled noise at the decision, schematic
+     - 22.6
+     - 21.0
+   * - Virtual ground's conveyor sinks and input mirror
+     - 13.2
+     - 12.9
+   * - Memory transistor, cascode, switch and clamp
+     - 11.2
+     - 10.6
+   * - Pixel reset
+     - 9.0
+     - 7.3
+   * - J's units and cascode
+     - 8.3
+     - 7.7
+   * - Virtual ground's standing source
+     - 4.8
+     - 4.4
+   * - Pixel readout
+     - 3.0
+     - 3.0
+   * - J's line
+     - 2.5
+     - 2.1
+   * - Memory's cascode bias lines
+     - 2.5
+     - 2.1
+   * - Virtual ground's bias lines
+     - 2.3
+     - 1.8
+   * - Output mirror
+     - 2.1
+     - 2.1
+   * - Threshold mirror
+     - 1.9
+     - 2.0
+   * - Bias generators
+     - 1.2
+     - 1.0
 
-Most of the estimate is the memory's bias source J and its bias line, whose
-noise reaches m through J's ten units. Part of it between about 1 and 8 MHz
-is also held in the sample and cancels at the read, which .noise cannot show,
-so 38.7 nA is an upper estimate. It is not part of any row, and no transient
-bench carries it.
+The figures come from ``signoff sim signoff/channel.toml noise --corner tt``
+and ``--corner ss_hot``, with and without ``--schematic``, and the parts
+from the schematic runs. The parts add in power. The largest single devices
+are the memory transistor (10.8 nA at tt, its thermal noise and the flicker
+noise that the 109 ns between sample and read leaves) and the conveyor sink
+XNA (9.6 nA), whose noise current flows through the conveyor into x and so
+into the copy one to one. Without the cross term the same generators would
+give 28.8 nA at tt, so CDS removes about 40 % of the power. Of the storage
+gate's noise in the sample, 0.48 % of the power lies above 1 GHz at tt
+(0.12 % at ss_hot).
+
+The figure leaves out the photocurrent's own shot noise, which belongs to
+the signal (about 85 electrons at threshold light, some 11 nA by hand), the
+kT/C of r and its replica when rrst opens and the latch's own noise, which
+act as a voltage at the comparator (below 1 nA by hand for about 45 fF on r),
+and any noise folded by the switching, which .noise cannot see. The phase
+drivers are 1 kOhm resistors in the bench.
 
 Curves
 ------
