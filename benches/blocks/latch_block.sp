@@ -13,7 +13,9 @@ XDNR2 r 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.
 XDPS1 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPS2 r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPC r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The replica's trim (23 um) stands for the route and for what r's devices carry when they conduct.
+* Less the route, that is 10.6 um at 0.5 um, and the route goes on as a capacitor of its own.
+XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=0.5 ad=3.07 as=3.07 pd=21.78 ps=21.78
 * r's route from the output mirror to the latch in the drawn core (extracted), which rp does not have
 Cwire_r r 0 6.3f
 
