@@ -244,6 +244,25 @@ Replica node lighter than r
    4 mV of zero, so the bright term at ff is not the latch's static offset,
    and it has not been found.
 
+Route on r against junction on rp
+   With XDTRIM at 23 um and 0.5 um long, ``latch_replica`` reads -0.58 to
+   1.12 fF at the seven block corners. ``latch_block``, its r loaded like
+   the replica with r's 6.3 fF route as a capacitor of its own and the
+   device share as 10.6 um of the same trim, still gives no q at +2 mV at
+   ff_cold and ff_passive_high. The latch trips at +3.2 mV at ff_cold
+   (bisection of the same deck). The strobe's kick takes r and rp about
+   0.3 V down, and the trim's junction capacitance falls as its reverse bias
+   grows, while the route does not, so rp falls 4 mV further than r in the
+   first 0.4 ns. The same deck with the replica's own load on r trips
+   within 0.05 mV of zero. Of the 3.2 mV, 1.4 mV remains with the route set
+   equal to the junction share's 5.93 fF at ff, so about half is the
+   junction's corner and half its nonlinearity. A 1.85 um MIM on rp for the
+   route share, with XDTRIM at 10.6 um, overshot (latch_replica -2.0 fF at
+   tt and -3.4 fF at ss_hot, trip at -5.6 mV at tt), because the MIM
+   follows the capacitor corner and the route does not. Proposed fix: draw
+   rp's route beside r's and to its length, and cut XDTRIM to the device
+   share (about 10.6 um). The row stays in signoff/pending until then.
+
 Tools
 -----
 
