@@ -183,6 +183,172 @@ extracted core's sigmas sit above the schematic's. Eight samples put the
 schematic's within about 25 %, and the rest of the difference has not been
 split by stage, because the extracted devices carry no block names.
 
+Leakage
+-------
+
+A short device that is off on a held or integrating node leaks into it, and
+at ff, 1.62 V and 85 C that leakage can reach the decision. The bench
+``leakage`` (benches/blocks/leakage.sp) holds a copy of each such device at
+its drawn size, with its held terminal on the node's working level through a
+0 V sense source, and reads each device's current into the node. The levels
+are those of a pixel at threshold in the read: the storage gate at the
+memory transistor's Vgs for 5.7 uA (0.634 V), m at 0.95 V, od at the output
+diode's level for 1.5 uA (0.854 V), r 20 mV below vrr, rp at vrr and pd
+80 mV below vrst. The figures are from ``signoff sim
+benches/blocks/blocks.toml leakage --corner ff_cold --at vdd=1.62 --at
+temp=85`` (schematic, nominal), and a positive current charges the node.
+
+The effect on the decision depends on the node:
+
+- A leak on the 0.8 pF storage gate acts from the end of the sample to the
+  window (109 ns) through the memory's gm of about 86 uS, so 1 pA gives
+  0.012 nA.
+- A leak into od or m adds to the CDS current directly.
+- A leak into r acts as the same current of signal. A leak into rp moves rp
+  over the 31 ns window on rp's own 44 fF (``latch_replica`` at
+  ff_hot_low), against r's effective 85 fF, so it counts 1.9 times.
+- A leak on pd acts over the 10 us frame on pd's 20 fF (an AC run at the
+  same corner), through the readout's 12 uA/V, so 1 pA gives 6 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 8 12 14 12 16 25
+
+   * - Device
+     - Node
+     - W/L (um)
+     - State
+     - Leakage (pA)
+     - Effect (nA)
+     - Lengthen
+   * - XS1 (cmem)
+     - vg
+     - 0.94/0.15
+     - off, m at 0.95 V
+     - -1.14
+     - 0.013
+     - no, its Vgs is -0.63 V and the rest is junction
+   * - XD1 (cmem)
+     - vg
+     - 0.45/0.17
+     - on, shorted
+     - -1.86
+     - 0.022
+     - no
+   * - XMRDN (outmirror)
+     - od, m
+     - 1/0.15
+     - on in the read
+     - -2.77
+     - 0.003
+     - no
+   * - XMRDP (outmirror)
+     - od, m
+     - 1/0.35 lvt
+     - on in the read
+     - 1.69
+     - 0.002
+     - no
+   * - XMSIO (outmirror)
+     - od
+     - 0.42/0.15
+     - off in the read
+     - 1.04
+     - 0.001
+     - no
+   * - XMSR (latch)
+     - r
+     - 0.42/0.35 lvt
+     - off in the window
+     - 0.63
+     - 0.001
+     - no, matched by XMSP
+   * - XMCL1 to XMCL4 (latch)
+     - r
+     - 0.42/0.8 native, four
+     - clamp, 20 mV below vrr
+     - 6548
+     - see below
+     - no
+   * - XMSP (latch)
+     - rp
+     - 0.42/0.35 lvt
+     - off in the window
+     - 0.60
+     - 0.001
+     - no
+   * - XMCP1 to XMCP4 (latch)
+     - rp
+     - 0.42/0.8 native, four
+     - clamp, at vrr
+     - 3689
+     - see below
+     - no
+   * - XDNR1, XDNR2 (latch)
+     - rp
+     - 0.42/0.5, two
+     - off
+     - -10.8
+     - 0.021
+     - no
+   * - XDPS1, XDPS2 (latch)
+     - rp
+     - 2/20, two
+     - off
+     - 2.50
+     - 0.005
+     - no
+   * - XDPC (latch)
+     - rp
+     - 4/0.3
+     - off
+     - 1.97
+     - 0.004
+     - no
+   * - XDTRIM (latch)
+     - rp
+     - 23/0.5
+     - off
+     - 6.98
+     - 0.013
+     - no (26 nA at 0.15 um)
+   * - XM1 (pixel)
+     - pd
+     - 0.42/0.15
+     - off in the frame
+     - -0.57
+     - 3.4 bright
+     - no, it is junction leakage, which length does not change
+   * - XM3 (pixel), 39 rows
+     - col
+     - 2/0.15
+     - off, deselected
+     - 1417 a row
+     - none after CDS
+     - no
+
+None of the short devices must be lengthened. Every one on vg, m, od and rp
+moves the decision by less than 0.03 nA. The XDTRIM row is the device that
+once leaked 26 nA at 0.15 um long.
+
+The low clamps are not short, but their native stacks conduct at r = vrr.
+They are matched, so at threshold the two currents cancel, and the clamp on
+r adds about 0.14 uS, which takes roughly 1.5 nA from a pixel 60 nA from
+threshold by the end of the window. Their mismatch matters more. The
+clamp at vrr reads 2.2 to 4.1 nA over seven mismatch samples (the same run with
+``--samples 8``, seeds 1 to 8, of which sample 7 did not converge at its
+initial point), a sigma of
+0.85 nA a stack. With rp's side counted 1.9 times, that is about 1.8 nA of
+decision sigma at ff, 1.62 V and 85 C, and much less at cold corners. A
+longer stack would also weaken the clamp, so we leave it as it is.
+
+Two leaks sit outside the core. The pixel's reset nfet takes 0.57 pA from
+pd, mostly through its junction, and the photodiode's own junction takes
+5.17 pA, which is 31 nA of dark signal toward bright at this corner. The 39
+deselected row switches put 55 nA into the column line, but the virtual
+ground holds the line at the same level in the sample and the read, so CDS
+removes it.
+
 Noise
 -----
 
