@@ -28,7 +28,7 @@ XS5 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.
 
 * conveyor sink bias
 XB5 nbsd pbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB6 nbsd nbsd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB6 nbsd nbsd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN nbsd nbs vss sky130_fd_pr__res_high_po w=0.6 l=906 $ 500 kOhm
 XCN nbs vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
@@ -38,9 +38,10 @@ XPB gb gb vref vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=69.74
 XPA lpa gb x vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=69.74 ps=92.96
 
 * conveyor sinks
-* four times the bias diode, 4 uA; gm/ID near 10 against the pair's 27, so they add about 0.3 mV at the input
-XNB nb nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNA na nbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four times the bias diode, 4 uA; W/L 0.5 for a gm/ID near 7, because XNA's noise reaches the copy one to one
+* (9.6 nA of the sampled noise at W/L 2, 6.5 nA now). At ss_cold XNA sits just at the triode edge under its cascode.
+XNB nb nbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA na nbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascodes on vcn: lpa moves with the copy's current and would otherwise move NA's current with it, a CDS gain error near 0.7 %
 * At ss gb sits low and XNBC runs in triode, but it still holds nb within 0.1 V of na.
 XNBC gb vcn nb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
