@@ -65,12 +65,15 @@ signoff:
 	if [ -f $(PENDING) ]; then cat $(PENDING); else echo "(no $(PENDING))"; fi; \
 	exit $$status
 
-# The model's binary image of a scene with a presence blob, then the transistor
+# The model's binary image of a scene with a presence blob and the uniform frame's FPN, then the transistor
 # column's reads at tt with each row's swing, the decision it should get and q
 run: all
 	@mkdir -p build/run
 	$(VVP) -n $(MODEL_BUILD)/frame_tb.vvp +params=$(MODEL_PARAMS) \
 		+frame=tests/cases/frame_scene.txt | tee build/run/model_scene.log
+	@$(VVP) -n $(MODEL_BUILD)/frame_tb.vvp +params=$(MODEL_PARAMS) \
+		+frame=tests/cases/frame_uniform.txt > build/run/model_uniform.log
+	@grep -H '^fpn_pct' build/run/model_uniform.log
 	$(SIGNOFF) sim $(MAIN_CONFIG) function --corner tt | tee build/run/function_tt.log
 	@grep -h '^row [0-9]' build/signoff/channel.sim.function/spec/function/tt/run.log \
 		| tee -a build/run/function_tt.log

@@ -1,5 +1,5 @@
 // One frame through the model: the binary image, the CDS output of every pixel, and the
-// frame's FPN and linearity against the light
+// frame's FPN (uniform light) or spread (a scene) and linearity against the light
 `timescale 1ns / 1ps
 
 module frame_tb;
@@ -71,7 +71,13 @@ module frame_tb;
         for (int k = 0; k < n; k++)
             variance += (output_current[k] - mean) ** 2;
         $display("mean_na = %.3f", mean * 1e9);
-        $display("fpn_pct = %.4f", 100.0 * $sqrt(variance / (n - 1)) / FULL_SCALE);
+
+        // Under a uniform light the spread of the output is the fixed-pattern noise. Under a
+        // scene it is mostly the scene, so it gets another name.
+        if (sxx / n - (sx / n) ** 2 > 1e-8)
+            $display("spread_pct = %.4f", 100.0 * $sqrt(variance / (n - 1)) / FULL_SCALE);
+        else
+            $display("fpn_pct = %.4f", 100.0 * $sqrt(variance / (n - 1)) / FULL_SCALE);
 
         // a uniform frame has no line to fit
         if (sxx / n - (sx / n) ** 2 > 1e-8) begin
