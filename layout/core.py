@@ -34,9 +34,11 @@ RAIL = {"n": "vss", "p": "vdd", "r": "vss"}
 # Rows from the bottom up: blocks (the first is the default for a bare name), kind, order, mirrored.
 # A tuple is a matched pair, "A+B" a series stack on one diffusion, and "dummy" a copy of its
 # neighbour with every terminal on the row's rail. A mirrored row turns its sources and drains up,
-# so that it shares one channel with the row above, which keeps m, od and r short.
+# so that it shares one channel with the row above, which keeps m, od and r short. The bias-line filters'
+# resistors lie under the capacitor row, so that the held gate keeps a single channel to XM1.
 ROWS = [
-    ("cmem", "n", ["XCS"], True),
+    ("cmem vg", "n", ["XRJ", "vg.XRP", "vg.XRN"], True),
+    ("cmem vg", "n", ["XCS", "XCJ", "vg.XCP", "vg.XCN"], True),
     ("cmem vg", "n", ["XM1", ("XS1", "XD1"), "XMC", "XK4", ("vg.XC1", "vg.XC2"), ("vg.XN1", "vg.XN2"), "XK2", "XK3",
                       "XB1", "XB6", "XB8", ("vg.XNBC", "vg.XNAC"), ("vg.XNB", "vg.XNA"), "vg.XB0", "vg.XB1",
                       "vg.XB4", "vg.XB6"], True),
