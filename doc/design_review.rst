@@ -334,3 +334,69 @@ the cases found.
        1.62 V, 85 C moved bright and decide_yield read 0.85 there.
      - ``decide_yield``, ``core_read``, ``latch_replica``
 
+
+Review of the extracted channel
+-------------------------------
+
+The channel with its drawn core was run again at every corner and read: the
+settle bench with node voltages in every slot, a .noise of the sampling and
+reading states, the latch's currents in the window at ff, 1.62 V and 85 C,
+and the mismatch run at other thresholds. E2, the read path's settling, is
+left for the settling work and is not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Sampled noise at the decision was about 47 nA rms at tt once the
+       sampling and reading states are combined with the CDS weighting.
+       J's bias line gave 37 nA and the virtual ground's bias lines 22 nA,
+       near 4.6 MHz where CDS doubles a shared source. The old one-state
+       estimate (38.7 nA) was neither an upper nor a lower bound.
+     - serious
+     - RC filters of 500 kOhm and 2 pF (res_high_po, cap_mim_m3_1) on J's
+       gate line and on the virtual ground's pb and nbs lines, 0.8 pF of
+       storage, and the conveyor sinks at W/L 0.5. The noise bench runs
+       both states with a kit mirror for each bias input and the pixel's
+       reset noise. The sequencer holds the memory sampling in reset, so
+       the filtered lines settle at their working level before the first
+       pixel.
+     - ``noise_cds``, ``startup_read``
+   * - E3
+     - XDTRIM, a minimum-length off pfet on rp, leaked 26 nA at ff, 1.62 V
+       and 85 C and moved every decision about 31 nA toward bright.
+     - serious
+     - XDTRIM at w = 23 um, l = 0.5 um, matched to r in full. The leakage
+       of every short device on a held or integrating node is listed in
+       doc/error_budget.rst (Leakage), and none needed lengthening.
+     - ``latch_replica``, ``leakage``, ``decide_yield``
+   * - E4
+     - The offset row ran ff only at 1.98 V, while the main figure is stated
+       at 1.62 V.
+     - moderate
+     - The locked row offset_sigma_1v62 reads the same mismatch runs as
+       decide_yield.
+     - ``offset_sigma_1v62``
+   * - E5
+     - The drawn core is too wide to serve as one column of a row.
+     - moderate
+     - None yet. The filters made it larger (190 um by 325 um). A core drawn
+       to a column pitch is later work.
+     - ``core.area_um2``
+   * - E6
+     - Every decision row ran at a 1 uA threshold. At other thresholds the
+       systematic line fell from about +20 nA near zero signal to about
+       -38 nA near the top of the range at ss, -20 C, 1.62 V.
+     - serious
+     - Rows at both ends of the range and decisions at the top. The line
+       is read with r near balance, because a fixed 1 uA threshold lets r
+       pull od through the r cascodes. Not met: the split puts most of
+       the line in the read path's lag (doc/error_budget.rst, Threshold
+       range), which the settling work takes up.
+     - ``systematic_low``, ``systematic_top``, ``decide_top``

@@ -42,6 +42,15 @@ Cascode bias diodes too long or cascodes too long
    ff_hot_low, and the vcn diode at 16 um left C2 24 mV at ss_hot. Fix: C1
    and C2 at 1 um, the vcn diode at 14 um.
 
+Conveyor sinks at W/L 0.25
+   The conveyor sinks carry 4 uA at W/L 2, and XNA's noise reaches the copy
+   one to one (9.6 nA of the sampled noise at tt). At 2 um by 16 um XNA's
+   saturation voltage was 0.44 V against 0.36 V of drain at ss_cold, and x
+   sat 2.8 mV off vref. Fix: 4 um by 8 um (W/L 0.5, bias diode 1 um by
+   8 um). XNA sits at the triode edge under its cascode at ss_cold (0.20 V
+   against 0.22 V), x is 2.0 mV off (1.4 mV at W/L 2), XNA gives 6.5 nA
+   of noise and the loop keeps 58 to 60 degrees.
+
 Current memory
 --------------
 
@@ -64,6 +73,32 @@ Memory cascode bias too low
    The vcn diode XB8 at 12 um left XMC 15 mV of margin at ss_hot, and
    changing XB2 without XB7 left the vcn current off and M1 55 mV. Fix: XB8
    at 7 um, and XB2, XB7, XK1 and J of one unit.
+
+Filtered lines started from a floating m
+   With the bias lines filtered (1 us), ``mc`` read a systematic error of
+   -51.7 nA at ss_cold (schematic, 1 uA level), nearly all of it J, 54 nA
+   lower in the read than at the end of the sample. The benches start from
+   the sequencer's reset levels, where smp was low, m sat at the rail and
+   J was in triode. When the cycles began, J's gate charge came from the
+   2 pF on its line, which then recovered over microseconds through the
+   row of reads. Fix: the sequencer holds smp asserted in reset, so the
+   memory samples and J is saturated in the operating point, as it is in a
+   powered-up channel held in reset. The error is -4.9 nA.
+
+Storage at 1.15 pF
+   A 24 um by 24 um store brought the noise to 19.6 nA at tt (schematic),
+   but the memory no longer settled in its five slots. ``settle`` read
+   55.1 nA at ss_hot (23.4 nA with 0.8 pF, schematic) and the top of the
+   threshold range -55.6 nA at ss, 85 C, 1.62 V. Fix: the store stays at
+   20 um by 20 um (0.8 pF).
+
+Degenerated memory transistor
+   11.5 kOhm of res_high_po under XM1, with the store back at 0.4 pF, cut the
+   memory's noise and gave 18.7 nA at tt and 17.0 nA at ss_hot (schematic).
+   At ss_cold the held gate rose by the 90 mV drop, the sample switch lost
+   its overdrive with its gate at 1.62 V, and the sample did not settle at
+   the bottom of the threshold range (-226 nA at ss, -20 C, 1.62 V). A vcn
+   diode at 12 um did not help (-303 nA). Reverted.
 
 Output mirror and latch
 -----------------------
@@ -367,6 +402,32 @@ Reset and read a slot earlier
    The reset alone later moved to slots 6 and 7 with rd kept in slot 7
    (``Output diode started from the sample level`` under Layout).
 
+Systematic line over the threshold range (open)
+   Read with r near balance on the schematic at ss, 1.62 V, the line is
+   +15.2 nA at the bottom of the range and -20.7 nA at full scale at -20 C
+   (+18.1 and -19.1 nA at 85 C), a gain error of -1.9 %. The split by
+   device currents (``mc_split``) puts +18 nA at the bottom and -7 nA at the
+   top in the output mirror, where od settles from the steered level toward
+   a dark read and up toward full scale, -12 nA at the top in the memory (J
+   4 nA lower in the read as m rises, the held current 3.4 nA lower) and
+   -3 nA in the virtual ground at both ends. Attempts, each at ss,
+   1.62 V at -20 C and 85 C: no steering of the iout standing current
+   (+9.4 and -24.5 nA), J's cascode at 2 um long (+15.4 and -36.2 nA,
+   m slower), and a capacitor across each degeneration leg, 0.2 pF
+   (+28.9 and -90.3 nA) and 1 pF (+17.1 and -68.7 nA), whose slow doublet
+   carries the previous pixels into the read. All were reverted.
+
+J's line filter unmasked the read path's lag
+   On the extracted core the line reads -85 to -94 nA at full scale at ss,
+   1.62 V, and ``core_read`` decided both +50 nA pixels dark at ss_hot. A
+   split by device currents of the extracted netlist at 85 C shows J 1.1 nA
+   apart between the sample and the read, and the current into od 52 nA
+   short of the copy's difference, because m and od are still rising in
+   the window. With J's line unfiltered, J rose 30.7 nA in the read as m
+   moved, which had hidden part of that lag (the line then read -55 nA).
+   The filter stays, because J's line gave 37 nA of the noise, and the lag
+   is left to the settling work.
+
 Dark read after full scale (open)
    With the layout fixes and the earlier reset, ``settle`` at ss_hot reads
    13.8 nA at full scale and 62.3 nA for the dark read after it (extracted
@@ -379,6 +440,13 @@ Dark read after full scale (open)
    steering of the iout standing current, so that od waits at the dark
    level (52.6 and 16.3 nA, but the threshold reads at ss_hot moved about
    10 nA dark). Both were reverted, and the row stays open.
+
+First read after power-up read the first exposure
+   The first read after the ramp sat 64 nA above the read 1.75 us later,
+   because the first exposure integrates from the level that the priming
+   reset left, not from the channel. Fix: each read of ``startup`` is taken
+   against the pixel's own difference. The first read is then within
+   2.6 nA of the settled one at tt (schematic).
 
 Settle's final value corrected by the pixel's current
    The first correction of the held final value used the change of the
