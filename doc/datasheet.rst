@@ -94,7 +94,8 @@ for 40 rows. A pixel takes 16 slots:
    * - 0 to 14
      - row and column selected
    * - 15, 0 to 5
-     - smp: the memory samples the integrated current
+     - smp: the memory samples the integrated current (also held while
+       rst_n is low)
    * - 6, 7
      - pixel reset
    * - 7 to 14
@@ -135,12 +136,29 @@ Operating conditions
      - 0.06
      - 1
      - 2
+   * - Power-up wait, rst_n low after vdd is up (us)
+     - 5
+     -
+     -
 
 The simulation corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
 (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with high resistors and
 capacitors on the slow corners and low ones on the fast corner. The decision
 row also runs at 1.62 V at both ends of the temperature range on tt, ss and
 ff, which includes fast and hot at low supply.
+
+The bias lines of J and of the virtual ground are filtered with a 1 us time
+constant, so rst_n must stay low for 5 us after the supply has reached its
+level. In reset the sequencer keeps smp asserted, so the memory samples and
+its bias source stays saturated while the lines settle. The startup bench
+releases reset 5 us after a 10 us ramp, and its first read is within 18.5 nA
+of a read 1.75 us later at every corner (row startup_read). At the end of
+the ramp itself the lines still sit 8 to 10 mV (J's line and pb) and 40 mV
+(nbs) from their diodes at tt (schematic probe of the same bench), and they
+settle with a time constant of about 1.4 us.
+
+The threshold range of 0.06 to 2 uA is the design range. The channel does not
+yet meet its systematic limits away from 1 uA (see Results).
 
 Results
 -------
@@ -178,8 +196,13 @@ view (100 C) lies beyond the channel's slow end.
      - extracted core
    * - offset_sigma: CDS offset sigma, 40 samples
      - at most 20 nA
-     - 17.5 nA
-     - ff_cold (13.8 tt, 9.9 ss_hot, 14.8 ss_cold)
+     - 17.8 nA
+     - ff_cold (13.3 tt, 10.6 ss_hot, 14.0 ss_cold)
+     - extracted core
+   * - offset_sigma_1v62: the same at the six 1.62 V conditions
+     - at most 20 nA
+     - 18.1 nA
+     - ff, -20 C (10.6 to 16.4 elsewhere)
      - extracted core
    * - decide_yield: right at 60 nA either side, 40 samples
      - at least 0.95
@@ -188,17 +211,17 @@ view (100 C) lies beyond the channel's slow end.
      - extracted core
    * - settling: error at the strobe, 4 Mpixel/s
      - at most 20 nA
-     - 62.3 nA, not met
+     - 64.9 nA, not met
      - ss_hot
      - extracted core
    * - linearity: deviation from a line over the swing
      - at most 4 %
-     - 2.88 %
-     - ss_cold (0.90 tt, 0.78 ss_hot, 1.24 ff_cold)
+     - 2.42 %
+     - ss_cold (0.74 to 2.42 over the corners)
      - extracted core
    * - vg_phase_margin: virtual-ground loop with the column
      - at least 45 deg
-     - 58.1 deg
+     - 58.2 deg
      - ff_cold
      - schematic vg and memory with the extracted wiring of x and m
    * - power: full scale, 4 Mpixel/s
@@ -208,12 +231,12 @@ view (100 C) lies beyond the channel's slow end.
      - extracted core
    * - startup: x against vref 2 us after the ramp
      - at most 10 mV
-     - 0.89 mV
+     - 0.84 mV
      - ss_cold
      - extracted core
    * - model_agreement: model against transistors on the CDS transfer
      - at most 2 %
-     - 0.73 %
+     - 0.77 %
      - tt
      - model and extracted core
    * - logic_bench: failures of the bench around the model
@@ -233,37 +256,80 @@ view (100 C) lies beyond the channel's slow end.
      - OpenROAD, sky130hd
    * - flow_slack_slow: worst setup or hold, 5 % derate, 12.5 ns
      - at least 0 ns
-     - 0.836 ns (hold)
+     - 0.818 ns (hold)
      - ss, 1.60 V, 100 C Liberty
      - OpenROAD, sky130hd
    * - flow_slack_fast: the same at the fast corner
      - at least 0 ns
-     - 0.198 ns (hold)
+     - 0.193 ns (hold)
      - ff, 1.95 V, -40 C Liberty
      - OpenROAD, sky130hd
    * - offset_sigma_stretch (stretch)
      - at most 10 nA
-     - 17.5 nA, missed
+     - 17.8 nA, missed
      - ff_cold
      - extracted core
    * - settling_8mps (stretch)
      - at most 20 nA
-     - 410 nA, missed
+     - 673 nA, missed
      - ss_hot
      - extracted core
 
-The settling row is not met. The dark read after a full-scale one carries the
-pixel reset's own charge into the output diode, which discharges slowly at
-its standing current. The five attempts and their figures are in
+The project adds rows of its own, in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 20 18
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - noise_cds: sampled noise at the decision, rms, estimate from .noise
+     - at most 20 nA
+     - 19.8 nA
+     - tt (18.2 ss_hot)
+     - extracted core
+   * - systematic_low: line at the bottom of the threshold range
+     - within 15 nA
+     - +40.3 nA, not met
+     - ss, 85 C, 1.62 V
+     - extracted core
+   * - systematic_top: line at full scale
+     - within 15 nA
+     - -93.6 nA, not met
+     - ss, -20 C, 1.62 V
+     - extracted core
+   * - decide_top: right at 60 nA either side of a full-scale threshold
+     - at least 0.95
+     - 0, not met
+     - ss_cold
+     - extracted core
+   * - startup_read: first read after the power-up wait
+     - within 20 nA
+     - 18.5 nA
+     - ss_cold
+     - extracted core
+
+The threshold range is not met. The chain reads about 25 to 40 nA high at
+the bottom of the range and 46 to 94 nA low at full scale at 1.62 V, a gain
+error of 3 to 10 %, and the decisions at a full-scale threshold fail at
+ss_cold. The split (doc/error_budget.rst, Threshold range) puts both ends in
+the read path, whose m and od are still moving in the window, so a
+threshold far from 1 uA should not be used until the settling work is done.
+
+The settling row is not met. At ss_hot the full-scale read is 64.9 nA short
+of its final value and the dark read after it 41.1 nA high, because m and od
+are still moving in the window. The attempts and their figures are in
 doc/failures.rst, and the row stands in signoff/pending.
 
 The offset figures are sigmas of the CDS output at iout, at the threshold
 level of light, over 40 fixed-seed mismatch samples. The nominal passes of the
-same runs put the CDS output 2.2 nA (ff_cold), 7.2 nA (tt), 11.0 nA (ss_hot)
-and 18.6 nA (ss_cold) under the pixel's own difference. The mismatch run at
+same runs put the CDS output 12.5 nA (ff_cold), 21.0 nA (tt), 34.8 nA (ss_hot)
+and 31.8 nA (ss_cold) under the pixel's own difference. The mismatch run at
 ff_cold itself (1.98 V) also reads the two decisions, although decide_yield
-is judged at 1.62 V only. There, sample 5 (offset -34.6 nA) decides its
-bright pixel dark, so 39 of 40 samples decide right at 1.98 V and -20 C.
+is judged at 1.62 V only, and all 40 samples decide right there.
 
 Model figures
 -------------
@@ -291,29 +357,29 @@ the same corner, made by the ``model`` bench (tools/model_bench.py).
      - -0.259 /V, 0.455 /V2
      - the same fit, rms error 0.012 %
    * - vref
-     - 1645.97 mV
+     - 1645.9 mV
      - x as the virtual ground holds it in the chain run
    * - copy_gain
-     - 0.9866
+     - 0.9611
      - chain from the pixel's difference to iout, read level stepped 0 to 2 uA
    * - i_inj
-     - 4.38 nA
+     - 8.94 nA
      - the same line at zero difference
    * - th_gain
-     - 1.0030
+     - 1.0025
      - decision flip points at iref 0.5 and 1.5 uA
    * - c_r
-     - 84.8 fF
+     - 85.0 fF
      - r's slope against iout near the flip
    * - v_latch
-     - -1.17 mV
+     - -6.24 mV
      - flip-point intercept times t_int / c_r
 
-With these parameters the model's CDS transfer is within 14.7 nA of the
-transistor column's on the linearity bench's eight light levels (0.73 % of
-full scale, at the dimmest level, 319.3 nA against 334.0 nA). The model sits
-10 to 15 nA low over the whole range, because the transistors' intercept is
-about 16 nA against the chain's 4.4 nA. The frame figures at tt are:
+With these parameters the model's CDS transfer is within 15.4 nA of the
+transistor column's on the linearity bench's eight light levels (0.77 % of
+full scale, at the dimmest level, 316.0 nA against 331.3 nA). The model sits
+2.5 to 15 nA low over the range, closest at full scale, because the chain
+run's intercept (8.9 nA) lies under the transistors' own at the dim end. The frame figures at tt are:
 
 .. list-table::
    :header-rows: 1
@@ -323,13 +389,13 @@ about 16 nA against the chain's 4.4 nA. The frame figures at tt are:
      - tt
      - Frame
    * - Frame FPN
-     - 0.109 % (2.2 nA)
+     - 0.107 % (2.1 nA)
      - uniform, every pixel at the threshold level of light
    * - Linearity
-     - 1.74 %
+     - 1.69 %
      - ramp from dark to full scale over 1,600 pixels
    * - Gain
-     - 11.38 uA/V
+     - 11.09 uA/V
      - the same ramp
 
 The parameters are in model/params_tt.txt, and the ``model`` bench of
@@ -380,23 +446,23 @@ from kit mirrors, so the bias generators' noise is part of the figure.
      - tt
      - ss_hot
    * - Sampled noise at the decision, extracted core
-     - 20.6
-     - 19.0
+     - 19.8
+     - 18.2
    * - Sampled noise at the decision, schematic
-     - 22.6
-     - 21.0
-   * - Virtual ground's conveyor sinks and input mirror
-     - 13.2
-     - 12.9
+     - 21.4
+     - 19.8
    * - Memory transistor, cascode, switch and clamp
-     - 11.2
+     - 11.3
+     - 10.8
+   * - Virtual ground's conveyor sinks and input mirror
+     - 11.0
      - 10.6
    * - Pixel reset
      - 9.0
      - 7.3
    * - J's units and cascode
-     - 8.3
-     - 7.7
+     - 8.4
+     - 7.8
    * - Virtual ground's standing source
      - 4.8
      - 4.4
@@ -409,12 +475,12 @@ from kit mirrors, so the bias generators' noise is part of the figure.
    * - Memory's cascode bias lines
      - 2.5
      - 2.1
-   * - Virtual ground's bias lines
-     - 2.3
-     - 1.8
    * - Output mirror
      - 2.1
      - 2.1
+   * - Virtual ground's bias lines
+     - 2.1
+     - 1.7
    * - Threshold mirror
      - 1.9
      - 2.0
@@ -422,16 +488,17 @@ from kit mirrors, so the bias generators' noise is part of the figure.
      - 1.2
      - 1.0
 
-The figures come from ``signoff sim signoff/channel.toml noise --corner tt``
-and ``--corner ss_hot``, with and without ``--schematic``, and the parts
-from the schematic runs. The parts add in power. The largest single devices
-are the memory transistor (10.8 nA at tt, its thermal noise and the flicker
-noise that the 109 ns between sample and read leaves) and the conveyor sink
-XNA (9.6 nA), whose noise current flows through the conveyor into x and so
-into the copy one to one. Without the cross term the same generators would
-give 28.8 nA at tt, so CDS removes about 40 % of the power. Of the storage
-gate's noise in the sample, 0.48 % of the power lies above 1 GHz at tt
-(0.12 % at ss_hot).
+The extracted figures are the noise_cds row of ``signoff run
+signoff/channel.toml``, and the schematic ones and the parts come from
+``signoff sim signoff/channel.toml noise --corner tt --schematic`` and
+``--corner ss_hot --schematic``. The parts add in power. The largest single
+devices at tt are the memory transistor (10.9 nA, its thermal noise and the
+flicker noise that the 109 ns between sample and read leaves) and the
+conveyor sink XNA (6.5 nA), whose noise current flows through the conveyor
+into x and so into the copy one to one. Without the cross term the same
+generators would give 27.6 nA at tt, so CDS removes about 40 % of the power.
+Of the storage gate's noise in the sample, 0.54 % of the power lies above
+1 GHz at tt (0.14 % at ss_hot).
 
 The figure leaves out the photocurrent's own shot noise, which belongs to
 the signal (about 85 electrons at threshold light, some 11 nA by hand), the
@@ -460,7 +527,7 @@ from the runs named in each caption.
 
    CDS offset of the 40 mismatch samples at ff_cold, the worst corner of
    offset_sigma, extracted core (``signoff sim signoff/channel.toml mc
-   --corner ff_cold --samples 40``, sigma 17.50 nA, mean -1.65 nA).
+   --corner ff_cold --samples 40``, sigma 17.78 nA, mean -2.62 nA).
 
 .. figure:: img/datasheet_settle.png
 

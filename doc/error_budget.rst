@@ -147,10 +147,11 @@ iout path, and larger units slow the output diode past the read window
 virtual ground's input offset acting on the readout's 0.15 V of drain
 voltage, about 7 nA at tt, besides the readout stack's own 2 to 3 nA.
 
-On the schematic the systematic error is within 4 nA at every corner (the
-nominal passes of the runs above). On the extracted core, ``mc`` in
-``signoff run signoff/channel.toml`` puts it at -7.2 nA (tt), -11.0 nA
-(ss_hot), -18.6 nA (ss_cold) and -2.2 nA (ff_cold). The same run splits each
+On the extracted core, ``mc`` in ``signoff run signoff/channel.toml`` puts
+the nominal CDS output at the 1 uA level -21.0 nA (tt), -34.8 nA (ss_hot),
+-31.8 nA (ss_cold) and -12.5 nA (ff_cold) under the pixel's own difference.
+These are larger than before the bias lines were filtered (-7.2 to -18.6 nA),
+for the reason given under Threshold range below. The same run splits each
 sample into the pixel's share and the core's:
 
 .. list-table::
@@ -162,26 +163,141 @@ sample into the pixel's share and the core's:
      - Pixel
      - Core
    * - tt
-     - 13.8
-     - 9.7
-     - 11.2
+     - 13.3
+     - 8.5
+     - 11.3
    * - ss_hot
-     - 9.9
-     - 5.9
-     - 9.2
+     - 10.6
+     - 5.6
+     - 9.3
    * - ss_cold
-     - 14.8
+     - 14.0
      - 10.4
-     - 12.3
+     - 11.9
    * - ff_cold
-     - 17.5
-     - 12.7
+     - 17.8
+     - 12.1
      - 14.3
 
-These are 40 samples on the extracted core (seeds 1 to 40), in nA. The
-extracted core's sigmas sit above the schematic's. Eight samples put the
-schematic's within about 25 %, and the rest of the difference has not been
-split by stage, because the extracted devices carry no block names.
+These are 40 samples on the extracted core (seeds 1 to 40), in nA. At the
+six 1.62 V conditions of offset_sigma_1v62 the sigma runs from 10.6 nA (ss,
+85 C) to 18.1 nA (ff, -20 C), and every sample decides right. The extracted
+core's sigmas sit above the schematic's. Eight samples put the schematic's
+within about 25 %, and the rest of the difference has not been split by
+stage, because the extracted devices carry no block names. The schematic
+table above was run before the bias-line filters, the 0.8 pF store and the
+new conveyor sinks, and has not been run again.
+
+Threshold range
+---------------
+
+The decision rows look at a 1 uA threshold, where the chain's gain error and
+its offset partly cancel. The rows systematic_low and systematic_top read the
+nominal CDS output against the pixel's own difference at both ends of the
+threshold range (5 mV and 0.16 V of photodiode swing), with r near balance.
+That is the mean of the two decision passes of ``mc``, whose thresholds sit
+60 nA either side of the pixel, because with the nominal pass's fixed 1 uA
+threshold r swings far in the window and pulls od through the r cascodes
+(18 nA at full scale at ss_cold on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Condition (1.62 V)
+     - Bottom (nA)
+     - 1 uA level (nA)
+     - Top (nA)
+     - Gain error (%)
+   * - tt, -20 C
+     - +30.2
+     - -25.6
+     - -67.3
+     - -4.7
+   * - tt, 85 C
+     - +39.1
+     - -26.2
+     - -68.3
+     - -7.6
+   * - ss, -20 C
+     - +35.8
+     - -31.8
+     - -93.6
+     - -6.8
+   * - ss, 85 C
+     - +40.3
+     - -34.8
+     - -84.9
+     - -9.6
+   * - ff, -20 C
+     - +25.0
+     - -19.5
+     - -45.6
+     - -3.2
+   * - ff, 85 C
+     - +36.0
+     - -17.8
+     - -54.7
+     - -5.9
+
+These are the extracted core in ``signoff run signoff/channel.toml``: the
+bottom and top columns are the two rows, and the 1 uA column is the nominal
+pass of decide_yield's runs (sys_na, r not balanced). The gain error is the
+change of the line from bottom to top over the change of the pixel's own
+difference. The line misses its 15 nA at both ends at every condition, and
+the gain error is far from 0.5 %. decide_top, the full-scale threshold at
+ss_cold, reads 0 of 40.
+
+On the schematic the same line is +15.2 nA and -20.7 nA at ss, -20 C, and
++18.1 nA and -19.1 nA at ss, 85 C (``signoff sim signoff/channel.toml mc
+--corner ss_cold --schematic --samples 0`` with swthr at both ends), a gain
+error of -1.9 %. ``mc_split`` (benches/blocks/mc_split.sp, schematic, ss,
+-20 C) splits it by device currents of the same run, taken in its bright
+decision pass, whose threshold sits 60 nA under the pixel. The stages add to
++15.0 nA and -21.6 nA, within 1 nA of the line above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Stage
+     - Bottom (nA)
+     - Top (nA)
+     - Kind
+   * - Virtual ground's copy
+     - -3.0
+     - -2.7
+     - offset
+   * - Memory: J as m moves
+     - 0.0
+     - -4.1
+     - gain
+   * - Memory: held current
+     - +0.3
+     - -3.4
+     - gain
+   * - Memory, rest
+     - -0.1
+     - -4.3
+     - gain
+   * - Output mirror
+     - +17.8
+     - -6.6
+     - offset and gain
+   * - Pixel's own share of the balancing
+     - 0.0
+     - -0.5
+     -
+
+The output mirror holds the offset, because od starts each read from the
+level of the steered 0.5 uA and is still falling toward a dark read in the
+window, and at the top od is still rising. On the extracted core the split
+at full scale at ss, 85 C (device currents of the extracted netlist) puts J
+1.1 nA apart between the sample and the read and the current into od 52 nA
+short of the copy's difference, because m and od are still rising in the
+window. Before J's line was filtered, J rose 30.7 nA in the read there and
+hid part of this lag. So both ends of the line are the read path's settling,
+the same fault that holds the settling row open.
 
 Leakage
 -------
@@ -352,11 +468,16 @@ removes it.
 Noise
 -----
 
-The budget above holds mismatch and systematic terms only. A .noise
-estimate of the memory's sampling path (doc/datasheet.rst, Noise) puts the
-sampled noise at up to 38.7 nA rms at the output at tt, against 8.7 nA for
-sqrt(kT/C) times the memory's gm alone. Most of it is the memory's bias
-source J and its bias line. The figure is an upper estimate, because part of
-that noise is held in the sample and cancels at the read, but it is of the
-order of the 60 nA decision window, and no row or transient bench carries
-it. Filtering J's bias line is the first thing to try.
+The budget above holds mismatch and systematic terms only. The sampled noise
+at the decision is an estimate from .noise in the sampling and reading
+states, combined with the CDS weighting (doc/datasheet.rst, Noise). It is
+19.8 nA rms at tt and 18.2 nA at ss_hot on the extracted core (row
+noise_cds of ``signoff run signoff/channel.toml``), against 20 nA. Three
+changes brought it there from about 47 nA: RC filters of 500 kOhm and 2 pF
+on J's gate line and on the virtual ground's pb and nbs lines, the store at
+0.8 pF, and the conveyor sinks at W/L 0.5. What is left is the memory
+transistor (10.9 nA on the schematic at tt), the virtual ground's sinks and
+input mirror (11.0 nA together), the pixel's reset (9.0 nA, which CDS cannot
+remove), and J's own units (8.4 nA). Each decision adds this noise to the
+offset of its sample, so a pixel 60 nA from the threshold is decided wrong in
+about one read in 800 from noise alone.

@@ -277,7 +277,9 @@ Replica node lighter than r
    +2 mV. Both are listed misses in signoff/pending. The latch alone, with r
    and rp held by ideal sources at ff and at ss, 1.62 V, 85 C, trips within
    4 mV of zero, so the bright term at ff is not the latch's static offset,
-   and it has not been found.
+   and it has not been found. The bright term was XDTRIM's own leakage
+   at 0.15 um, 26 nA at ff, 1.62 V and 85 C, and XDTRIM is now 23 um by
+   0.5 um, matched to r in full (next entry).
 
 Route on r against junction on rp
    With XDTRIM at 23 um and 0.5 um long, ``latch_replica`` reads -0.58 to
@@ -426,7 +428,8 @@ J's line filter unmasked the read path's lag
    the window. With J's line unfiltered, J rose 30.7 nA in the read as m
    moved, which had hidden part of that lag (the line then read -55 nA).
    The filter stays, because J's line gave 37 nA of the noise, and the lag
-   is left to the settling work.
+   is left to the settling work. ``settle`` at ss_hot now reads 64.9 nA at
+   full scale and 41.1 nA for the dark read after it.
 
 Dark read after full scale (open)
    With the layout fixes and the earlier reset, ``settle`` at ss_hot reads
