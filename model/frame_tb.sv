@@ -56,7 +56,8 @@ module frame_tb;
     // line fit of the CDS output against the light, and the largest residual
     task automatic figures();
         int  n;
-        real sx, sy, sxx, sxy, mean, variance, slope, offset, residual, worst;
+        real sx, sy, sxx, sxy, mean, variance, spread, slope, offset, residual, worst;
+        bit  uniform;
 
         n = ROWS*COLUMNS;
         sx = 0.0; sy = 0.0; sxx = 0.0; sxy = 0.0;
@@ -73,14 +74,15 @@ module frame_tb;
         $display("mean_na = %.3f", mean * 1e9);
 
         // Under a uniform light the spread of the output is the fixed-pattern noise. Under a
-        // scene it is mostly the scene, so it gets another name.
-        if (sxx / n - (sx / n) ** 2 > 1e-8)
-            $display("spread_pct = %.4f", 100.0 * $sqrt(variance / (n - 1)) / FULL_SCALE);
+        // scene it is mostly the scene, so it gets another name, and a uniform frame has no line to fit.
+        uniform = sxx / n - (sx / n) ** 2 <= 1e-8;
+        spread = 100.0 * $sqrt(variance / (n - 1)) / FULL_SCALE;
+        if (uniform)
+            $display("fpn_pct = %.4f", spread);
         else
-            $display("fpn_pct = %.4f", 100.0 * $sqrt(variance / (n - 1)) / FULL_SCALE);
+            $display("spread_pct = %.4f", spread);
 
-        // a uniform frame has no line to fit
-        if (sxx / n - (sx / n) ** 2 > 1e-8) begin
+        if (!uniform) begin
             slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
             offset = (sy - slope * sx) / n;
             worst = 0.0;

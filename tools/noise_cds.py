@@ -110,11 +110,17 @@ def device_of(generator):
     return ".".join(path) if path else parts[0]
 
 
+def extracted_instance(device):
+    """The extractor's instance name of a core device (x12 of xcol.xcore.x12), or None on the schematic."""
+    match = re.fullmatch(r"xcol\.xcore\.(x\d+)", device)
+    return match.group(1) if match else None
+
+
 def block_of(device, nets=None):
     """Block of a device by its schematic path, or by the nets of an extracted core device."""
-    extracted = re.fullmatch(r"xcol\.xcore\.(x\d+)", device)
-    if extracted and nets and extracted.group(1) in nets:
-        prefixes = [net.split("_")[0] for net in nets[extracted.group(1)] if net.startswith("x")]
+    instance = extracted_instance(device)
+    if instance and nets and instance in nets:
+        prefixes = [net.split("_")[0] for net in nets[instance] if net.startswith("x")]
         names = {"xmem": "memory", "xvg": "virtual ground", "xout": "output mirror", "xlatch": "latch"}
         found = [names[prefix] for prefix in prefixes if prefix in names]
         if found:
@@ -302,8 +308,7 @@ def main():
         print(f"  {block:32s} {nano(power):9.4g}")
     print("largest devices (nA rms):")
     for device, power in largest(result["devices"], 12):
-        extracted = re.fullmatch(r"xcol\.xcore\.(x\d+)", device)
-        nets = result["nets"].get(extracted.group(1), []) if extracted else []
+        nets = result["nets"].get(extracted_instance(device), [])
         print(f"  {device:32s} {nano(power):9.4g}  {' '.join(nets)}".rstrip())
 
 
