@@ -27,12 +27,12 @@ XRpd2 pds2 pd2 0 sky130_fd_pr__res_high_po w=0.6 l=5
 XRpd3 pds3 pd3 0 sky130_fd_pr__res_high_po w=0.6 l=5
 XRpd4 pds4 pd4 0 sky130_fd_pr__res_high_po w=0.6 l=5
 
-* row lines: select in slots 0 to 14, reset in slots 6 and 7 of the pixel's own cycle
-Vsel0 sel_s0 0 pulse({vdd} 0 {tclk0} 0.1n 0.1n {15*tslot-0.1n} 1)
-Vsel1 sel_s1 0 pulse({vdd} 0 {tclk0+16*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
-Vsel2 sel_s2 0 pulse({vdd} 0 {tclk0+32*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
-Vsel3 sel_s3 0 pulse({vdd} 0 {tclk0+48*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
-Vsel4 sel_s4 0 pulse({vdd} 0 {tclk0+64*tslot} 0.1n 0.1n {15*tslot-0.1n} 1)
+* row lines: select through the pixel's whole cycle, handed to the next row on one edge, reset in slots 6 and 7
+Vsel0 sel_s0 0 pulse({vdd} 0 {tclk0} 0.1n 0.1n {16*tslot-0.1n} 1)
+Vsel1 sel_s1 0 pulse({vdd} 0 {tclk0+16*tslot} 0.1n 0.1n {16*tslot-0.1n} 1)
+Vsel2 sel_s2 0 pulse({vdd} 0 {tclk0+32*tslot} 0.1n 0.1n {16*tslot-0.1n} 1)
+Vsel3 sel_s3 0 pulse({vdd} 0 {tclk0+48*tslot} 0.1n 0.1n {16*tslot-0.1n} 1)
+Vsel4 sel_s4 0 pulse({vdd} 0 {tclk0+64*tslot} 0.1n 0.1n {16*tslot-0.1n} 1)
 Vrst0 rst_s0 0 pulse(0 {vdd} {tclk0+6*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
 Vrst1 rst_s1 0 pulse(0 {vdd} {tclk0+22*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
 Vrst2 rst_s2 0 pulse(0 {vdd} {tclk0+38*tslot} 0.1n 0.1n {2*tslot-0.1n} 1)
@@ -49,12 +49,12 @@ Xbrst2 rst_s2 0 0 vdd vdd rst2 sky130_fd_sc_hd__buf_1
 Xbrst3 rst_s3 0 0 vdd vdd rst3 sky130_fd_sc_hd__buf_1
 Xbrst4 rst_s4 0 0 vdd vdd rst4 sky130_fd_sc_hd__buf_1
 
-* core phases every 16 slots: smp in slots 15 and 0 to 5, rd 7 to 14, rrst 15 and 0 to 11, strobe 14
-Vsmp smp_s 0 pulse({vdd} 0 {tclk0+6*tslot} 0.1n 0.1n {9*tslot-0.1n} {16*tslot})
-Vsmpn smpn_s 0 pulse(0 {vdd} {tclk0+6*tslot} 0.1n 0.1n {9*tslot-0.1n} {16*tslot})
-Vrd rd_s 0 pulse(0 {vdd} {tclk0+7*tslot} 0.1n 0.1n {8*tslot-0.1n} {16*tslot})
-Vrrst rrst_s 0 pulse({vdd} 0 {tclk0+12*tslot} 0.1n 0.1n {3*tslot-0.1n} {16*tslot})
-Vstb strobe_s 0 pulse(0 {vdd} {tclk0+14*tslot} 0.1n 0.1n {tslot-0.1n} {16*tslot})
+* core phases every 16 slots: smp in slots 0 to 5, rd 7 to 15, rrst 0 to 12, strobe 15
+Vsmp smp_s 0 pulse({vdd} 0 {tclk0+6*tslot} 0.1n 0.1n {10*tslot-0.1n} {16*tslot})
+Vsmpn smpn_s 0 pulse(0 {vdd} {tclk0+6*tslot} 0.1n 0.1n {10*tslot-0.1n} {16*tslot})
+Vrd rd_s 0 pulse(0 {vdd} {tclk0+7*tslot} 0.1n 0.1n {9*tslot-0.1n} {16*tslot})
+Vrrst rrst_s 0 pulse({vdd} 0 {tclk0+13*tslot} 0.1n 0.1n {3*tslot-0.1n} {16*tslot})
+Vstb strobe_s 0 pulse(0 {vdd} {tclk0+15*tslot} 0.1n 0.1n {tslot-0.1n} {16*tslot})
 Xbsmp smp_s 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 Xbsmpn smpn_s 0 0 vdd vdd smp_n sky130_fd_sc_hd__buf_2
 Xbrd rd_s 0 0 vdd vdd rd sky130_fd_sc_hd__buf_1
@@ -121,14 +121,14 @@ let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
 let ithr = v(ithr_v)[0]
 
-* pass 1: each pixel's CDS current, integrated level (slots 3 to 5) less reset level (slots 12 to 14)
+* pass 1: each pixel's CDS current, integrated level (slots 3 to 5) less reset level (slots 13 to 15)
 let cds = vector(5)
 foreach k 1 2 3 4
   let ts = tclk0 + (16*$k + 3)*tslot
   let te = tclk0 + (16*$k + 6)*tslot
   meas tran iint avg i(Vsense) from=$&ts to=$&te
-  let ts = tclk0 + (16*$k + 12)*tslot
-  let te = tclk0 + (16*$k + 15)*tslot
+  let ts = tclk0 + (16*$k + 13)*tslot
+  let te = tclk0 + (16*$k + 16)*tslot
   meas tran irst avg i(Vsense) from=$&ts to=$&te
   let cds[$k] = iint - irst
 end
@@ -162,8 +162,8 @@ if calibrated
     let ts = tran1.tclk0 + (16*$k + 3)*tran1.tslot
     let te = tran1.tclk0 + (16*$k + 6)*tran1.tslot
     meas tran iint avg i(Vsense) from=$&ts to=$&te
-    let ts = tran1.tclk0 + (16*$k + 12)*tran1.tslot
-    let te = tran1.tclk0 + (16*$k + 15)*tran1.tslot
+    let ts = tran1.tclk0 + (16*$k + 13)*tran1.tslot
+    let te = tran1.tclk0 + (16*$k + 16)*tran1.tslot
     meas tran irst avg i(Vsense) from=$&ts to=$&te
     let tq = tran1.tclk0 + (16*$k + 15.5)*tran1.tslot
     meas tran qk find v(q) at=$&tq

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 .func tshift(k) {0}
 * pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
 .param cpd=20f texp={1.6*tslot} tframe=10u icont={0.1*cpd/tframe}
-* exposures sit in slots 15 and 0, between one read and the next sample
+* exposures start just after the strobe in slot 15 and end early in the next sample
 .param tex={tclk0+15.2*tslot}
 Iref iref 0 1u
 Rirefp iref 0 1G
@@ -34,11 +34,11 @@ let tclk0 = v(tclk0_v)[0]
 let cycle = 1
 while cycle < 9
   let tsmp = tclk0 + (16*cycle + 6)*tslot
-  let t12 = tclk0 + (16*cycle + 12)*tslot
-  let t14 = tclk0 + (16*cycle + 14)*tslot
+  let tw1 = tclk0 + (16*cycle + 13)*tslot
+  let tw2 = tclk0 + (16*cycle + 15)*tslot
   meas tran pd_int find v(pd0) at=$&tsmp
-  meas tran pd_rst avg v(pd0) from=$&t12 to=$&t14
-  meas tran icds avg i(Viout) from=$&t12 to=$&t14
+  meas tran pd_rst avg v(pd0) from=$&tw1 to=$&tw2
+  meas tran icds avg i(Viout) from=$&tw1 to=$&tw2
   let swing = pd_rst - pd_int
   echo "linpoint $&swing $&icds $&pd_rst"
   let cycle = cycle + 1

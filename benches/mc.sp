@@ -21,7 +21,7 @@ Rmm mmflag 0 1k
 
 * cycle 0 primes the pixel, and cycle 1 reads an exposure at threshold level
 .ic v(pd0)={vdd-1.25}
-* exposures sit in slots 15 and 0, between one read and the next sample
+* exposures start just after the strobe in slot 15 and end early in the next sample
 .param tex={tclk0+15.2*tslot}
 .param iexp={swthr*cpd/texp} icont={swthr*cpd/tframe}
 Il0 pd0 0 pwl(0 {icont}
@@ -47,17 +47,17 @@ let tclk0 = v(tclk0_v)[0]
 * times as variables, because later passes open plots of their own
 let t = tclk0 + (16+6)*tslot
 set t6 = "$&t"
-let t = tclk0 + (16+12)*tslot
-set t12 = "$&t"
-let t = tclk0 + (16+14)*tslot
-set t14 = "$&t"
+let t = tclk0 + (16+13)*tslot
+set t13 = "$&t"
+let t = tclk0 + (16+15)*tslot
+set t15 = "$&t"
 let t = tclk0 + (16+15.5)*tslot
 set tq = "$&t"
-meas tran s_nom avg i(Viout) from=$t12 to=$t14
+meas tran s_nom avg i(Viout) from=$t13 to=$t15
 
 * the pixel's own difference: integrated at the end of the sample, reset level over the window
 meas tran pix_s find $pix at=$t6
-meas tran pix_r avg $pix from=$t12 to=$t14
+meas tran pix_r avg $pix from=$t13 to=$t15
 let pixel = abs(pix_s) - abs(pix_r)
 let pixel_nom = pixel
 let below = pixel - 60e-9
@@ -81,10 +81,10 @@ alterparam ithr = $ibelow
 reset
 save v(q) v(vdd) i(Viout) $pix v(tslot_v) v(tclk0_v)
 tran 1n 0.58u 0 1n
-meas tran s_mc avg i(Viout) from=$t12 to=$t14
+meas tran s_mc avg i(Viout) from=$t13 to=$t15
 meas tran q_bright find v(q) at=$tq
 meas tran pix_s find $pix at=$t6
-meas tran pix_r avg $pix from=$t12 to=$t14
+meas tran pix_r avg $pix from=$t13 to=$t15
 let d_pixel_na = (abs(pix_s) - abs(pix_r) - tran1.pixel_nom)*1e9
 
 * sample, threshold 60 nA over it: dark
@@ -93,7 +93,7 @@ reset
 save v(q) v(vdd) i(Viout) v(tslot_v) v(tclk0_v)
 tran 1n 0.58u 0 1n
 meas tran q_dark find v(q) at=$tq
-meas tran s_mc3 avg i(Viout) from=$t12 to=$t14
+meas tran s_mc3 avg i(Viout) from=$t13 to=$t15
 
 let offset = (tran2.s_mc - tran1.s_nom)*1e9
 let half = 0.5*v(vdd)[0]

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 .func tshift(k) {0}
 * pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
 .param cpd=20f texp={1.6*tslot} tframe=10u swing=0.16
-* exposures sit in slots 15 and 0, between one read and the next sample
+* exposures start just after the strobe in slot 15 and end early in the next sample
 .param tex={tclk0+15.2*tslot} iexp={swing*cpd/texp} icont={swing*cpd/tframe}
 Iref iref 0 1u
 Rirefp iref 0 1G

@@ -40,9 +40,9 @@ let cycle[1] = 8
 foreach k 0 1
   let t = t0 + (16*cycle[$k] + 6)*ts
   set ts6 = "$&t"
-  let t = t0 + (16*cycle[$k] + 12)*ts
+  let t = t0 + (16*cycle[$k] + 13)*ts
   set tw1 = "$&t"
-  let t = t0 + (16*cycle[$k] + 14)*ts
+  let t = t0 + (16*cycle[$k] + 15)*ts
   set tw2 = "$&t"
   meas tran read avg i(Viout) from=$tw1 to=$tw2
   meas tran pix_s find $pix at=$ts6

@@ -2,10 +2,14 @@
 // rows are read in order 0 to ROWS-1, after which the frame repeats. A slot and
 // row counter always hold the slot that the next rising edge will present, and
 // every output is a flop loaded from the decode of that slot, so the first edge
-// after reset shows slot 0 of row 0 and no output can glitch. The memory samples
-// from slot 15 and the reset node is held from slot 15, so m and r are never left
-// floating between pixels. Both are also held while rst_n is low, so the memory's
-// filtered bias line settles at its working level before the first pixel.
+// after reset shows slot 0 of row 0 and no output can glitch. One row is always
+// selected, and the next row takes over on the edge that starts slot 0, because a
+// column with no pixel on it lets the virtual ground's loop fall to its standing
+// current and the memory then spends its first slots recovering. The same edge
+// ends the read and the strobe and starts the memory's sample and the reset node's
+// hold, so m and r are never left floating between pixels. Both are also held
+// while rst_n is low, so the memory's filtered bias line settles at its working
+// level before the first pixel.
 `timescale 1ns / 1ps
 
 module phase_seq #(
@@ -27,16 +31,15 @@ module phase_seq #(
 
     logic [3:0]          next_slot;
     logic [ROW_BITS-1:0] next_row;
-    logic                select, sample, reset_pixel, read, reset_node, evaluate;
+    logic                sample, reset_pixel, read, reset_node, evaluate;
 
     // slot decode
     always_comb begin
-        select      = next_slot <= 4'd14;
-        sample      = next_slot == 4'd15 || next_slot <= 4'd5;
+        sample      = next_slot <= 4'd5;
         reset_pixel = next_slot == 4'd6 || next_slot == 4'd7;
-        read        = next_slot >= 4'd7 && next_slot <= 4'd14;
-        reset_node  = next_slot == 4'd15 || next_slot <= 4'd11;
-        evaluate    = next_slot == 4'd14;
+        read        = next_slot >= 4'd7;
+        reset_node  = next_slot <= 4'd12;
+        evaluate    = next_slot == 4'd15;
     end
 
     // rst_n has no synchronizer, so that slot 0 starts on the first rising edge
@@ -55,10 +58,10 @@ module phase_seq #(
             strobe    <= 1'b0;
         end else begin
             for (int r = 0; r < ROWS; r++) begin
-                sel_n[r] <= !(select && next_row == r);
+                sel_n[r] <= next_row != r;
                 rst[r]   <= reset_pixel && next_row == r;
             end
-            colsel_n <= !select;
+            colsel_n <= 1'b0;
             smp      <= sample;
             smp_n    <= !sample;
             rd       <= read;

@@ -189,7 +189,7 @@ def test_wave_text_fails(tmp_path):
 
 def test_strobe_times_known_answer():
     times = plots.strobe_times(80e-9, 15.625e-9, 1.09e-6)
-    assert times == pytest.approx([298.75e-9, 548.75e-9, 798.75e-9, 1048.75e-9], rel=1e-12)
+    assert times == pytest.approx([314.375e-9, 564.375e-9, 814.375e-9, 1064.375e-9], rel=1e-12)
 
 
 # Model frame

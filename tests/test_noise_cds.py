@@ -15,7 +15,7 @@ from noise_cds import SpectrumError, cds_power, largest, read_spectra  # noqa: E
 
 BOLTZMANN = 1.380649e-23
 TSLOT = 15.625e-9
-INTERVAL = 7 * TSLOT
+INTERVAL = 8 * TSLOT
 WINDOW = 2 * TSLOT
 FREQUENCY = np.logspace(0, 12, 12 * 100 + 1)
 

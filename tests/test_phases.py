@@ -177,17 +177,18 @@ def test_sequencer_slot_table(tmp_path):
     assert len(edges) == cycles * 16
     assert reset == with_level(with_level(with_level(IDLE, "rrst", 1), "smp", 1), "smp_n", 0)
 
+    # one row and the column stay selected, so sel_n0 and colsel_n stay low
     def expected(slot):
-        selected = int(slot <= 14)
-        sample = int(slot == 15 or slot <= 5)
-        return (1 - selected, int(slot in (6, 7)), 1 - selected, sample, 1 - sample,
-                int(7 <= slot <= 14), int(slot == 15 or slot <= 11), int(slot == 14))
+        sample = int(slot <= 5)
+        return (0, int(slot in (6, 7)), 0, sample, 1 - sample,
+                int(slot >= 7), int(slot <= 12), int(slot == 15))
 
     for index, levels in enumerate(edges):
         assert levels == expected(index % 16), f"edge {index}"
 
     include = phases.build_include(reset, edges, cycles)
     assert source_block(include, "strobe")[1] == (
-        "+ {tclk0+14*tslot+tshift(14)+0.2n} 0 {tclk0+14*tslot+tshift(14)+0.4n} {vdd}")
-    # smp is high from reset, so one line of header, then a fall and a rise each cycle
-    assert len(source_block(include, "smp")) == 1 + 2 * cycles
+        "+ {tclk0+15*tslot+tshift(15)+0.2n} 0 {tclk0+15*tslot+tshift(15)+0.4n} {vdd}")
+    # smp is high from reset and rises again at each slot 0, so one line of header, then a fall
+    # each cycle and a rise at each cycle but the first
+    assert len(source_block(include, "smp")) == 2 * cycles

@@ -18,7 +18,7 @@ FULL_SCALE_A = 2e-6
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LIGHT_LEVELS = 8
 SLOTS_PER_PIXEL = 16
-STROBE_SLOT = 14
+STROBE_SLOT = 15
 FRAME_ROWS = 40
 FRAME_COLUMNS = 40
 FRAME_HEADER = ["row", "column", "swing_v", "iout_a", "q"]
@@ -163,7 +163,7 @@ def read_wave(path, count):
 
 
 def strobe_times(tclk0, tslot, stop):
-    """Strobe edges (slot 14 of each pixel cycle) from tclk0 up to stop."""
+    """Strobe edges (slot 15 of each pixel cycle) from tclk0 up to stop."""
     if not (tslot > 0 and tclk0 >= 0):
         raise ValueError(f"slot {tslot} and first edge {tclk0} must be positive")
     times = []
@@ -299,7 +299,7 @@ def plot_settle(time, iout, tslot, tclk0, errors, corner, source, out):
     axes.text(0.02, 0.04, f"error at the strobe: full scale {errors[0]:.1f} nA, the dark read after it {errors[1]:.1f} nA",
               transform=axes.transAxes, fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, out, f"signoff sim {CONFIG} settle --corner {corner}; dashed lines are the strobe edges (slot 14); "
+    save(figure, out, f"signoff sim {CONFIG} settle --corner {corner}; dashed lines are the strobe edges (slot 15); "
          "switching spikes are clipped")
 
 

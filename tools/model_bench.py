@@ -27,7 +27,7 @@ VRST_BELOW_VDD = 1.25
 PIXEL_RATE = 4e6
 TSLOT = 1 / (16 * PIXEL_RATE)
 T_INT = 2 * TSLOT
-# r is read from 1 ns after the rrst edge of slot 12 to the strobe edge of slot 14
+# r is read from 1 ns after the rrst edge of slot 13 to the strobe edge of slot 15
 R_WINDOW = 2 * TSLOT - 1e-9
 
 CHAIN_STEP_A = 0.5e-6

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import read_figure  # noqa: E402
 
 # slots from the end of the sample to the centre of the read window, and the window's length
-INTERVAL_SLOTS = 7
+INTERVAL_SLOTS = 8
 WINDOW_SLOTS = 2
 
 # The cross term oscillates with a period of 1/T in frequency, so it is integrated on a linear grid

@@ -56,7 +56,7 @@ Xcolsw col x colsel_n vdd colsw
 Xcore x vref ibias iref vrr smp smp_n rd rrst strobe q iout vdd 0 core
 
 * selected pixel as a bench current: the integrated level from the row's select to its reset, the reset
-* level from there to the row's release, with 1 ns edges on the sequencer's slots
+* level from there to the next row's select, with 1 ns edges on the sequencer's slots
 * The sampled level stays the same in every cycle and only the read level moves, which is the model's own
 * assumption that the memory's injection is one constant offset.
 * Cycle c reads a difference of d_start + (c - 1) d_step, and cycle 0 primes at d_start.
@@ -64,38 +64,26 @@ Xcore x vref ibias iref vrr smp smp_n rd rrst strobe q iout vdd 0 core
 Ipix vdd col pwl(
 + {tclk0+0*tslot+0.2n} 0 {tclk0+0*tslot+1.2n} {isample}
 + {tclk0+6*tslot+0.2n} {isample} {tclk0+6*tslot+1.2n} {iread(0)}
-+ {tclk0+15*tslot+0.2n} {iread(0)} {tclk0+15*tslot+1.2n} 0
-+ {tclk0+16*tslot+0.2n} 0 {tclk0+16*tslot+1.2n} {isample}
++ {tclk0+16*tslot+0.2n} {iread(0)} {tclk0+16*tslot+1.2n} {isample}
 + {tclk0+22*tslot+0.2n} {isample} {tclk0+22*tslot+1.2n} {iread(1)}
-+ {tclk0+31*tslot+0.2n} {iread(1)} {tclk0+31*tslot+1.2n} 0
-+ {tclk0+32*tslot+0.2n} 0 {tclk0+32*tslot+1.2n} {isample}
++ {tclk0+32*tslot+0.2n} {iread(1)} {tclk0+32*tslot+1.2n} {isample}
 + {tclk0+38*tslot+0.2n} {isample} {tclk0+38*tslot+1.2n} {iread(2)}
-+ {tclk0+47*tslot+0.2n} {iread(2)} {tclk0+47*tslot+1.2n} 0
-+ {tclk0+48*tslot+0.2n} 0 {tclk0+48*tslot+1.2n} {isample}
++ {tclk0+48*tslot+0.2n} {iread(2)} {tclk0+48*tslot+1.2n} {isample}
 + {tclk0+54*tslot+0.2n} {isample} {tclk0+54*tslot+1.2n} {iread(3)}
-+ {tclk0+63*tslot+0.2n} {iread(3)} {tclk0+63*tslot+1.2n} 0
-+ {tclk0+64*tslot+0.2n} 0 {tclk0+64*tslot+1.2n} {isample}
++ {tclk0+64*tslot+0.2n} {iread(3)} {tclk0+64*tslot+1.2n} {isample}
 + {tclk0+70*tslot+0.2n} {isample} {tclk0+70*tslot+1.2n} {iread(4)}
-+ {tclk0+79*tslot+0.2n} {iread(4)} {tclk0+79*tslot+1.2n} 0
-+ {tclk0+80*tslot+0.2n} 0 {tclk0+80*tslot+1.2n} {isample}
++ {tclk0+80*tslot+0.2n} {iread(4)} {tclk0+80*tslot+1.2n} {isample}
 + {tclk0+86*tslot+0.2n} {isample} {tclk0+86*tslot+1.2n} {iread(5)}
-+ {tclk0+95*tslot+0.2n} {iread(5)} {tclk0+95*tslot+1.2n} 0
-+ {tclk0+96*tslot+0.2n} 0 {tclk0+96*tslot+1.2n} {isample}
++ {tclk0+96*tslot+0.2n} {iread(5)} {tclk0+96*tslot+1.2n} {isample}
 + {tclk0+102*tslot+0.2n} {isample} {tclk0+102*tslot+1.2n} {iread(6)}
-+ {tclk0+111*tslot+0.2n} {iread(6)} {tclk0+111*tslot+1.2n} 0
-+ {tclk0+112*tslot+0.2n} 0 {tclk0+112*tslot+1.2n} {isample}
++ {tclk0+112*tslot+0.2n} {iread(6)} {tclk0+112*tslot+1.2n} {isample}
 + {tclk0+118*tslot+0.2n} {isample} {tclk0+118*tslot+1.2n} {iread(7)}
-+ {tclk0+127*tslot+0.2n} {iread(7)} {tclk0+127*tslot+1.2n} 0
-+ {tclk0+128*tslot+0.2n} 0 {tclk0+128*tslot+1.2n} {isample}
++ {tclk0+128*tslot+0.2n} {iread(7)} {tclk0+128*tslot+1.2n} {isample}
 + {tclk0+134*tslot+0.2n} {isample} {tclk0+134*tslot+1.2n} {iread(8)}
-+ {tclk0+143*tslot+0.2n} {iread(8)} {tclk0+143*tslot+1.2n} 0
-+ {tclk0+144*tslot+0.2n} 0 {tclk0+144*tslot+1.2n} {isample}
++ {tclk0+144*tslot+0.2n} {iread(8)} {tclk0+144*tslot+1.2n} {isample}
 + {tclk0+150*tslot+0.2n} {isample} {tclk0+150*tslot+1.2n} {iread(9)}
-+ {tclk0+159*tslot+0.2n} {iread(9)} {tclk0+159*tslot+1.2n} 0
-+ {tclk0+160*tslot+0.2n} 0 {tclk0+160*tslot+1.2n} {isample}
++ {tclk0+160*tslot+0.2n} {iread(9)} {tclk0+160*tslot+1.2n} {isample}
 + {tclk0+166*tslot+0.2n} {isample} {tclk0+166*tslot+1.2n} {iread(10)}
-+ {tclk0+175*tslot+0.2n} {iread(10)} {tclk0+175*tslot+1.2n} 0
-+ {tclk0+176*tslot+0.2n} 0 {tclk0+176*tslot+1.2n} {isample}
-+ {tclk0+182*tslot+0.2n} {isample} {tclk0+182*tslot+1.2n} {iread(11)}
-+ {tclk0+191*tslot+0.2n} {iread(11)} {tclk0+191*tslot+1.2n} 0)
++ {tclk0+176*tslot+0.2n} {iread(10)} {tclk0+176*tslot+1.2n} {isample}
++ {tclk0+182*tslot+0.2n} {isample} {tclk0+182*tslot+1.2n} {iread(11)})
 Rpix vdd col 1G

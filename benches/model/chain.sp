@@ -18,9 +18,9 @@ let cycle = 1
 while cycle < 6
   let t4 = tclk0 + (16*cycle + 4)*tslot
   let t6 = tclk0 + (16*cycle + 6)*tslot
-  let t12 = tclk0 + (16*cycle + 12)*tslot
-  let t14 = tclk0 + (16*cycle + 14)*tslot
-  meas tran iout_avg avg i(Viout) from=$&t12 to=$&t14
+  let tw1 = tclk0 + (16*cycle + 13)*tslot
+  let tw2 = tclk0 + (16*cycle + 15)*tslot
+  meas tran iout_avg avg i(Viout) from=$&tw1 to=$&tw2
   meas tran x_avg avg v(x) from=$&t4 to=$&t6
   echo "chainpoint $&cycle $&iout_avg $&x_avg"
   let cycle = cycle + 1

@@ -20,19 +20,19 @@ set pass = 0
 while $pass < 4
   alterparam pass = $pass
   reset
-  tran 1n 3.08u 0 1n
+  tran 1n 3.1u 0 1n
   let tslot = v(tslot_v)[0]
   let tclk0 = v(tclk0_v)[0]
   let cycle = 1
   while cycle < 12
-    let t12 = tclk0 + (16*cycle + 12)*tslot
-    let tr = t12 + 1n
-    let t14 = tclk0 + (16*cycle + 14)*tslot
-    let tq = tclk0 + (16*cycle + 14.8)*tslot
-    * iout over slots 12 to 14, r over its integration window, q 0.8 slot after the strobe
-    meas tran iout_avg avg i(Viout) from=$&t12 to=$&t14
+    let tw1 = tclk0 + (16*cycle + 13)*tslot
+    let tr = tw1 + 1n
+    let tw2 = tclk0 + (16*cycle + 15)*tslot
+    let tq = tclk0 + (16*cycle + 15.8)*tslot
+    * iout over slots 13 to 15, r over its integration window, q 0.8 slot after the strobe
+    meas tran iout_avg avg i(Viout) from=$&tw1 to=$&tw2
     meas tran r_start find v(xcore.r) at=$&tr
-    meas tran r_end find v(xcore.r) at=$&t14
+    meas tran r_end find v(xcore.r) at=$&tw2
     meas tran q_level find v(q) at=$&tq
     echo "stairpoint $pass $&cycle $&iout_avg $&q_level $&r_start $&r_end"
     let cycle = cycle + 1

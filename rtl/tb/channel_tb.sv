@@ -69,12 +69,12 @@ module channel_tb;
         return first <= last ? slot >= first && slot <= last : slot >= first || slot <= last;
     endfunction
 
-    function automatic bit table_select(int slot);     return phase_on(slot, 0, 14);  endfunction
-    function automatic bit table_sample(int slot);     return phase_on(slot, 15, 5);  endfunction
+    function automatic bit table_select(int slot);     return phase_on(slot, 0, 15);  endfunction
+    function automatic bit table_sample(int slot);     return phase_on(slot, 0, 5);   endfunction
     function automatic bit table_reset(int slot);      return phase_on(slot, 6, 7);   endfunction
-    function automatic bit table_read(int slot);       return phase_on(slot, 7, 14);  endfunction
-    function automatic bit table_reset_node(int slot); return phase_on(slot, 15, 11); endfunction
-    function automatic bit table_strobe(int slot);     return phase_on(slot, 14, 14); endfunction
+    function automatic bit table_read(int slot);       return phase_on(slot, 7, 15);  endfunction
+    function automatic bit table_reset_node(int slot); return phase_on(slot, 0, 12);  endfunction
+    function automatic bit table_strobe(int slot);     return phase_on(slot, 15, 15); endfunction
 
     function automatic int selected_count();
         int count = 0;
@@ -148,9 +148,9 @@ module channel_tb;
     endtask
 
     // Handovers
-    // A switch that takes over a node must find it free for a whole slot. The two
-    // exceptions are the table's: smp and rrst close at the edge that ends the
-    // strobe, because the latch holds the decision from that edge.
+    // A switch that takes over a node must find it free for a whole slot. The
+    // exceptions are the table's: smp and rrst close, and the next row is selected,
+    // at the edge that ends the strobe, because the latch holds the decision from that edge.
     int last_smp = -100, last_rd = -100, last_rrst = -100, last_strobe = -100, last_select = -100;
     int previous_row = -1;
     bit was_smp = 1'b0, was_rd = 1'b0, was_rrst = 1'b1, was_strobe = 1'b0;
@@ -166,9 +166,10 @@ module channel_tb;
         if (strobe === 1'b1 && !was_strobe && at_cycle - last_rrst < 2)
             fail(at_cycle, -1, $sformatf("strobe %0d slot(s) after rrst, no free slot between",
                                          at_cycle - last_rrst));
-        if (row >= 0 && row != previous_row && at_cycle - last_select < 2)
-            fail(at_cycle, -1, $sformatf("row %0d selected %0d slot(s) after row %0d", row,
-                                         at_cycle - last_select, previous_row));
+        if (row >= 0 && previous_row >= 0 && row != previous_row
+            && !(last_strobe == at_cycle - 1 && strobe === 1'b0 && rd === 1'b0 && last_select == at_cycle - 1))
+            fail(at_cycle, -1, $sformatf("row %0d takes over from row %0d away from the end of the strobe", row,
+                                         previous_row));
         if (smp === 1'b1 && !was_smp && at_cycle > 0 && at_cycle - last_rd < 2
             && !(last_rd == at_cycle - 1 && last_strobe == at_cycle - 1 && strobe === 1'b0))
             fail(at_cycle, -1, "smp closes after rd away from the end of the strobe");
@@ -239,6 +240,8 @@ module channel_tb;
             check_handover(k);
         end
 
+        // the last strobe is in the last slot, and its decisions are read a quarter period after it
+        #(PERIOD / 2);
         if (strobes != FRAMES * ROWS)
             fail(CYCLES - 1, -1, $sformatf("%0d strobes in %0d pixels", strobes, FRAMES * ROWS));
         if (decisions != FRAMES * judged)

@@ -56,10 +56,10 @@ module phase_seq_check #(
             9:       return 6'b100110;
             10:      return 6'b100110;
             11:      return 6'b100110;
-            12:      return 6'b100100;
+            12:      return 6'b100110;
             13:      return 6'b100100;
-            14:      return 6'b100101;
-            15:      return 6'b010010;
+            14:      return 6'b100100;
+            15:      return 6'b100101;
             default: return 6'bxxxxxx;
         endcase
     endfunction
@@ -91,15 +91,17 @@ module phase_seq_check #(
     // Handover gaps, in whole cycles with neither switch on. rd hands m to smp, and
     // strobe hands r to rrst, at one shared edge: the one that ends the strobe. The
     // decision is held in the SR latch from that edge, so m and r may then move.
-    int last_smp = -100, last_rd = -100, last_sel = -100, last_rrst = -100, last_strobe = -100;
-    int was_smp = 0, was_rd = 0, was_sel = 0, was_rrst = 0, was_strobe = 0;
+    // The rows hand over on that edge too, with no gap, so one row is always selected.
+    int last_smp = -100, last_rd = -100, last_rrst = -100, last_strobe = -100;
+    int was_smp = 0, was_rd = 0, was_rrst = 0, was_strobe = 0;
+    logic [ROWS-1:0] was_sel_n = '1;
     int smp_to_rd = 0, rd_to_smp = 0, row_to_row = 0, rrst_to_strobe = 0, strobe_to_rrst = 0;
 
     task automatic check_gaps(input int cycle);
         int selected;
 
         selected = ROWS - $countones(sel_n);
-        check(selected <= 1, $sformatf("%0d rows selected at once", selected));
+        check(selected == 1, $sformatf("%0d rows selected at once", selected));
         check($countones(rst) <= 1, "more than one row in reset");
         check(!(smp && rd), "smp and rd on together");
         check(!(smp && rst != '0), "smp and a pixel reset on together");
@@ -114,8 +116,8 @@ module phase_seq_check #(
                   $sformatf("rd to smp gap of %0d away from the strobe's end", cycle - last_rd - 1));
             rd_to_smp++;
         end
-        if (selected > 0 && !was_sel && cycle > 0) begin
-            check(cycle - last_sel - 1 >= 1, $sformatf("row to row gap of %0d", cycle - last_sel - 1));
+        if (sel_n != was_sel_n && cycle > 0) begin
+            check(cycle % 16 == 0 && smp && !rd && !strobe, "row changed away from the strobe's end");
             row_to_row++;
         end
         if (strobe && !was_strobe) begin
@@ -130,12 +132,11 @@ module phase_seq_check #(
 
         was_smp    = smp;
         was_rd     = rd;
-        was_sel    = selected > 0;
+        was_sel_n  = sel_n;
         was_rrst   = rrst;
         was_strobe = strobe;
         if (smp)          last_smp = cycle;
         if (rd)           last_rd = cycle;
-        if (selected > 0) last_sel = cycle;
         if (rrst)         last_rrst = cycle;
         if (strobe)       last_strobe = cycle;
     endtask
@@ -166,10 +167,10 @@ module phase_seq_check #(
             check_gaps(cycle);
         end
         check(smp_to_rd == PIXELS, $sformatf("%0d smp to rd handovers seen", smp_to_rd));
-        check(rd_to_smp == PIXELS, $sformatf("%0d rd to smp handovers seen", rd_to_smp));
-        check(row_to_row == PIXELS - 1, $sformatf("%0d row to row handovers seen", row_to_row));
+        check(rd_to_smp == PIXELS - 1, $sformatf("%0d rd to smp handovers seen", rd_to_smp));
+        check(row_to_row == (ROWS > 1 ? PIXELS - 1 : 0), $sformatf("%0d row to row handovers seen", row_to_row));
         check(rrst_to_strobe == PIXELS, $sformatf("%0d rrst to strobe handovers seen", rrst_to_strobe));
-        check(strobe_to_rrst == PIXELS, $sformatf("%0d strobe to rrst handovers seen", strobe_to_rrst));
+        check(strobe_to_rrst == PIXELS - 1, $sformatf("%0d strobe to rrst handovers seen", strobe_to_rrst));
 
         // asynchronous reset in the middle of the sample phase
         @(posedge clk);
