@@ -91,19 +91,24 @@ for 40 rows. A pixel takes 16 slots:
 
    * - Slots
      - Phase
-   * - 0 to 14
-     - row and column selected
-   * - 15, 0 to 5
+   * - 0 to 15
+     - row and column selected; the next row takes over on the edge that
+       starts slot 0
+   * - 0 to 5
      - smp: the memory samples the integrated current (also held while
        rst_n is low)
    * - 6, 7
      - pixel reset
-   * - 7 to 14
+   * - 7 to 15
      - rd: the memory's difference flows into the output diode
-   * - 15, 0 to 11
+   * - 0 to 12
      - rrst: r and its replica held at vrr
-   * - 14
+   * - 15
      - strobe, and q is latched
+
+The rows hand over without a gap because a column with no pixel on it lets
+the virtual ground fall to its standing current, and the memory would then
+spend the first slots of its sample recovering from the column's return.
 
 Operating conditions
 --------------------
@@ -421,16 +426,16 @@ state (rd high, the gate held at its sampled level, the pixel at its reset
 level, r's reset switch open) it takes the noise current into r, which is
 r's copy less the threshold copy. The held gate noise reaches the decision
 through the memory's gm and the output mirror (83.9 uS at tt), and the read
-current is averaged over the window of slots 12 and 13, a weight of
+current is averaged over the window of slots 13 and 14, a weight of
 sinc(pi f Tw) with Tw = 31.25 ns.
 
 Each noise generator is taken in both states and combined per
 frequency as a_s^2 + a_r^2 - 2 a_s a_r cos(2 pi f T), where a_s and a_r are
-its two amplitudes at the decision and T = 109.4 ns (7 slots) runs from the
+its two amplitudes at the decision and T = 125 ns (8 slots) runs from the
 end of the sample to the centre of the window. The estimate assumes that the
 two transfers are in phase and of the same sign, because the output is the
-stored value less the live one. Noise well below 1.5 MHz therefore cancels,
-and noise near 4.6 MHz adds with twice its power. A generator that reaches
+stored value less the live one. Noise well below 1.3 MHz therefore cancels,
+and noise near 4 MHz adds with twice its power. A generator that reaches
 only one state, such as the threshold mirror and the iref generator, adds
 plainly. The pixel's reset noise does not cancel, because the integrated and
 the reset sample come from different resets. It is added once through each

@@ -34,8 +34,9 @@ XJ8 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 XJ9 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XJ10 j pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode: m moves from 0.65 V in the sample to 0.95 V at threshold and 1.25 V at full scale in the read, and J must not follow
-* Wide for a low saturation voltage, 1 um long for gain: J moves under 2.1 nA at threshold light at the seven block corners (cmem_block, schematic)
-XJC m vcp j vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Its drain is on m, whose capacitance sets the read's time constant, so it is only as wide as the headroom needs:
+* at 16 um J loses 3.5 nA between m at 0.65 V and 1.25 V at ss_cold, against 2 nA at 32 um. 1 um long for gain.
+XJC m vcp j vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * memory transistor and cascode
 * gm about 86 uS at 5.7 uA (tt), so 0.4 pF settles in about 5 ns; the 2 um cascode holds M1's drain as m moves

@@ -107,8 +107,8 @@ fails `function_typical`. Two more faults guard the model and the logic. The
 memory's storage capacitor drawn at four times its area
 (`tests/faults/storage_mim_fourfold.patch`) leaves the memory short of
 settling in its sample slots, which the model's constant injection offset
-cannot follow, and fails `model_agreement` (7.5 %). rd held through slot 15,
-so that it overlaps the next smp by one slot
+cannot follow, and fails `model_agreement` (7.5 %). smp decoded in slot 15 as
+well, so that it closes while rd is still on
 (`tests/faults/logic_smp_rd_overlap.patch`), fails `logic_bench`.
 
 The extracted core first read 18 to 59 nA low and decided every +60 nA pixel
