@@ -8,24 +8,25 @@ Rmm mmflag 0 1k
 * the virtual ground's bias diode, which cmem mirrors in the core
 XB0 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input: the copy sinks 1 uA between pixels, the integrated current from slot 0, the reset current from slot 6
+* input: the copy sinks 1 uA before the first pixel, the integrated current from slot 0, the reset current from slot 6
 * pixels: dark, threshold (1 uA over dark), full scale (2 uA over dark)
+* A row is always selected, so each reset level goes straight to the next pixel's integrated level.
 .param idark=4u istd=1u tp0={tclk0} tpix={16*tslot} tedge=2n
 .func tp(k) {tp0 + k*tpix}
-.func ts(k, s) {tp(k) + (s+1)*tslot}
+.func ts(k, s) {tp(k) + s*tslot}
 Iin out 0 pwl(0 {istd}
-+ {tp(0)+tslot} {istd} {tp(0)+tslot+tedge} {idark} {ts(0,6)} {idark} {ts(0,6)+5n} {idark} {tp(1)} {idark} {tp(1)+tedge} {istd}
-+ {tp(1)+tslot} {istd} {tp(1)+tslot+tedge} {idark+1u} {ts(1,6)} {idark+1u} {ts(1,6)+5n} {idark} {tp(2)} {idark} {tp(2)+tedge} {istd}
-+ {tp(2)+tslot} {istd} {tp(2)+tslot+tedge} {idark+2u} {ts(2,6)} {idark+2u} {ts(2,6)+5n} {idark} {tp(3)} {idark} {tp(3)+tedge} {istd})
++ {tp(0)} {istd} {tp(0)+tedge} {idark} {ts(0,6)} {idark} {ts(0,6)+5n} {idark}
++ {tp(1)} {idark} {tp(1)+tedge} {idark+1u} {ts(1,6)} {idark+1u} {ts(1,6)+5n} {idark}
++ {tp(2)} {idark} {tp(2)+tedge} {idark+2u} {ts(2,6)} {idark+2u} {ts(2,6)+5n} {idark})
 * the copy's drain and the wire
 Cout out 0 12f
 
-* phases through kit buffers: smp in slots 15 and 0 to 5, rd in slots 7 to 14
+* phases through kit buffers: smp in slots 0 to 5, rd in slots 7 to 15
 .param tr=0.1n
-Vsmp smp_in 0 pwl(0 {vdd} {ts(0,5)} {vdd} {ts(0,5)+tr} 0 {tp(1)} 0 {tp(1)+tr} {vdd}
-+ {ts(1,5)} {vdd} {ts(1,5)+tr} 0 {tp(2)} 0 {tp(2)+tr} {vdd} {ts(2,5)} {vdd} {ts(2,5)+tr} 0)
-Vsmpn smpn_in 0 pwl(0 0 {ts(0,5)} 0 {ts(0,5)+tr} {vdd} {tp(1)} {vdd} {tp(1)+tr} 0
-+ {ts(1,5)} 0 {ts(1,5)+tr} {vdd} {tp(2)} {vdd} {tp(2)+tr} 0 {ts(2,5)} 0 {ts(2,5)+tr} {vdd})
+Vsmp smp_in 0 pwl(0 {vdd} {ts(0,6)} {vdd} {ts(0,6)+tr} 0 {tp(1)} 0 {tp(1)+tr} {vdd}
++ {ts(1,6)} {vdd} {ts(1,6)+tr} 0 {tp(2)} 0 {tp(2)+tr} {vdd} {ts(2,6)} {vdd} {ts(2,6)+tr} 0)
+Vsmpn smpn_in 0 pwl(0 0 {ts(0,6)} 0 {ts(0,6)+tr} {vdd} {tp(1)} {vdd} {tp(1)+tr} 0
++ {ts(1,6)} 0 {ts(1,6)+tr} {vdd} {tp(2)} {vdd} {tp(2)+tr} 0 {ts(2,6)} 0 {ts(2,6)+tr} {vdd})
 Vrd rd_in 0 pwl(0 0 {ts(0,7)} 0 {ts(0,7)+tr} {vdd} {tp(1)} {vdd} {tp(1)+tr} 0
 + {ts(1,7)} 0 {ts(1,7)+tr} {vdd} {tp(2)} {vdd} {tp(2)+tr} 0 {ts(2,7)} 0 {ts(2,7)+tr} {vdd} {tp(3)} {vdd} {tp(3)+tr} 0)
 XBS smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
@@ -111,7 +112,7 @@ foreach pass $passes
   let t = time[1] - time[0]
   set step = "$&t"
 
-  * window means: the last half of slot 5 for the sample, slots 12 and 13 for the read
+  * window means: the last half of slot 5 for the sample, slots 13 and 14 for the read
   set names = ( thr full )
   set kk = 1
   repeat 2

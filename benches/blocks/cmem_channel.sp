@@ -45,7 +45,7 @@ set rdn = @m.xcol.xcore.xout.xmrdn.msky130_fd_pr__nfet_01v8[id]
 set rdp = @m.xcol.xcore.xout.xmrdp.msky130_fd_pr__pfet_01v8_lvt[id]
 save v(vdd) v(xcol.xcore.m) v(xcol.xcore.xmem.vg) v(xcol.xcore.xmem.d) v(xcol.xcore.xmem.j) v(smp) v(smp_n)
 + $pix $copy $mem $bias $clamp $rdn $rdp v(tslot_v) v(tclk0_v) v(wave_v)
-tran $tmax 0.56u 0 $tmax
+tran $tmax 0.58u 0 $tmax
 let tslot = v(tslot_v)[0]
 let tclk0 = v(tclk0_v)[0]
 let t = tclk0 + (16+6)*tslot
@@ -58,19 +58,19 @@ let t = tclk0 + (16+6)*tslot + 5n
 set tafter = "$&t"
 let t = tclk0 + (16+7)*tslot - 0.5n
 set t7 = "$&t"
-let t = tclk0 + (16+12)*tslot
-set t12 = "$&t"
-let t = tclk0 + (16+14)*tslot
-set t14 = "$&t"
+let t = tclk0 + (16+13)*tslot
+set t13 = "$&t"
+let t = tclk0 + (16+15)*tslot
+set t15 = "$&t"
 
 * stage split as in the mismatch bench
 meas tran pix_s find $pix at=$t6
-meas tran pix_r avg $pix from=$t12 to=$t14
+meas tran pix_r avg $pix from=$t13 to=$t15
 meas tran copy_s find $copy at=$t6
-meas tran copy_r avg $copy from=$t12 to=$t14
-meas tran bias_r avg $bias from=$t12 to=$t14
-meas tran mem_r avg $mem from=$t12 to=$t14
-meas tran clamp_r avg $clamp from=$t12 to=$t14
+meas tran copy_r avg $copy from=$t13 to=$t15
+meas tran bias_r avg $bias from=$t13 to=$t15
+meas tran mem_r avg $mem from=$t13 to=$t15
+meas tran clamp_r avg $clamp from=$t13 to=$t15
 let copied = copy_s - copy_r
 let read = abs(bias_r) + clamp_r - mem_r - copy_r
 let pixel_na = (abs(pix_s) - abs(pix_r))*1e9
@@ -87,11 +87,11 @@ meas tran mem_a find $mem at=$tafter
 meas tran mem_7 find $mem at=$t7
 meas tran vg_b avg v(xcol.xcore.xmem.vg) from=$t55 to=$tbefore
 meas tran vg_a find v(xcol.xcore.xmem.vg) at=$tafter
-meas tran vg_r avg v(xcol.xcore.xmem.vg) from=$t12 to=$t14
+meas tran vg_r avg v(xcol.xcore.xmem.vg) from=$t13 to=$t15
 meas tran vm_b avg v(xcol.xcore.m) from=$t55 to=$tbefore
 meas tran vm_a find v(xcol.xcore.m) at=$tafter
 meas tran vm_7 find v(xcol.xcore.m) at=$t7
-meas tran vm_r avg v(xcol.xcore.m) from=$t12 to=$t14
+meas tran vm_r avg v(xcol.xcore.m) from=$t13 to=$t15
 let mem_b_na = mem_b*1e9
 let dmem_open_na = (mem_a - mem_b)*1e9
 let dmem_hold_na = (mem_7 - mem_a)*1e9
@@ -103,8 +103,8 @@ let dvg_read_mv = (vg_r - vg_b)*1e3
 echo "mem_sample_na = $&mem_b_na"
 
 * current into the output mirror's read switches against the copied current, and the rest of m's balance in the sample
-meas tran rdn_r avg $rdn from=$t12 to=$t14
-meas tran rdp_r avg $rdp from=$t12 to=$t14
+meas tran rdn_r avg $rdn from=$t13 to=$t15
+meas tran rdp_r avg $rdp from=$t13 to=$t15
 let out_err_na = (rdn_r + rdp_r - copied)*1e9
 let rest_sample_na = (abs(bias_b) + clamp_b - mem_b - copy_b)*1e9
 let rest_read_na = (abs(bias_r) + clamp_r - mem_r - copy_r - rdn_r - rdp_r)*1e9

@@ -73,7 +73,7 @@ let gm = @m.xmem.xm1.msky130_fd_pr__nfet_01v8[gm]
 let id = @m.xmem.xm1.msky130_fd_pr__nfet_01v8[id]
 let cs = @c.xmem.xcs.c1[capacitance]
 
-* The band starts at 1 MHz, because noise slower than the 110 ns from the end of the sample to the
+* The band starts at 1 MHz, because noise slower than the 125 ns from the end of the sample to the
 * read window is in both and cancels. The spectrum rolls off from about 8 MHz, and the 1 GHz run
 * shows how little lies far above that.
 noise v(xmem.vg) vpix dec 20 1meg 100G 1

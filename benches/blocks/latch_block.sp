@@ -19,7 +19,7 @@ XDTRIM r vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=0.5 ad=3.07 as=3.07 pd=21.
 * r's route from the output mirror to the latch in the drawn core (extracted), which rp does not have
 Cwire_r r 0 6.3f
 
-* net current into r over slots 12 and 13: dark to set q, then bright (r falls by vin), then dark
+* net current into r over slots 13 and 14: dark to set q, then bright (r falls by vin), then dark
 Iin 0 r pwl(0 0 58n 0 58.2n {iin} 88n {iin} 88.2n 0 308n 0 308.2n {-iin} 338n {-iin} 338.2n 0 558n 0 558.2n {iin} 588n {iin} 588.2n 0)
 
 * phase edges through kit buffers, one pixel every 250 ns

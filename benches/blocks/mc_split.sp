@@ -27,7 +27,7 @@ Rmm mmflag 0 1k
 
 * cycle 0 primes the pixel; exposure at threshold level before cycle 1, at 10 % before cycle 2
 .ic v(pd0)={vdd-1.25}
-* exposures sit in slots 15 and 0, between one read and the next sample
+* exposures start just after the strobe in slot 15 and end early in the next sample
 .param tex={tclk0+15.2*tslot}
 .param iexp={swthr*cpd/texp} ilow={swlow*cpd/texp} icont={swthr*cpd/tframe}
 Il0 pd0 0 pwl(0 {icont}
@@ -59,32 +59,32 @@ let tclk0 = v(tclk0_v)[0]
 * times as variables, because later passes open plots of their own
 let t = tclk0 + (16+6)*tslot
 set t6 = "$&t"
-let t = tclk0 + (16+12)*tslot
-set t12 = "$&t"
-let t = tclk0 + (16+14)*tslot
-set t14 = "$&t"
-let t = tclk0 + (32+12)*tslot
-set t12low = "$&t"
-let t = tclk0 + (32+14)*tslot
-set t14low = "$&t"
+let t = tclk0 + (16+13)*tslot
+set t13 = "$&t"
+let t = tclk0 + (16+15)*tslot
+set t15 = "$&t"
+let t = tclk0 + (32+13)*tslot
+set t13low = "$&t"
+let t = tclk0 + (32+15)*tslot
+set t15low = "$&t"
 let t = tclk0 + (16+15.5)*tslot
 set tq = "$&t"
-meas tran s_nom avg i(Viout) from=$t12 to=$t14
-meas tran s_low_nom avg i(Viout) from=$t12low to=$t14low
-meas tran thr_nom avg $thr from=$t12 to=$t14
+meas tran s_nom avg i(Viout) from=$t13 to=$t15
+meas tran s_low_nom avg i(Viout) from=$t13low to=$t15low
+meas tran thr_nom avg $thr from=$t13 to=$t15
 let thr_na = abs(thr_nom)*1e9
 echo "thr_copy_na = $&thr_na"
 
-* the stage split of one pass: the memory stores at the end of slot 5 and is read over slots 12 to 14
+* the stage split of one pass: the memory stores at the end of slot 5 and is read over slots 13 to 15
 meas tran pix_s find $pix at=$t6
-meas tran pix_r avg $pix from=$t12 to=$t14
+meas tran pix_r avg $pix from=$t13 to=$t15
 meas tran copy_s find $copy at=$t6
-meas tran copy_r avg $copy from=$t12 to=$t14
+meas tran copy_r avg $copy from=$t13 to=$t15
 meas tran bias_s find $bias at=$t6
-meas tran bias_r avg $bias from=$t12 to=$t14
+meas tran bias_r avg $bias from=$t13 to=$t15
 meas tran mem_s find $mem at=$t6
-meas tran mem_r avg $mem from=$t12 to=$t14
-meas tran clamp_r avg $clamp from=$t12 to=$t14
+meas tran mem_r avg $mem from=$t13 to=$t15
+meas tran clamp_r avg $clamp from=$t13 to=$t15
 let pixel = abs(pix_s) - abs(pix_r)
 let copied = copy_s - copy_r
 let read = abs(bias_r) + clamp_r - mem_r - copy_r
@@ -122,16 +122,16 @@ alterparam ithr = $ibelow
 reset
 save v(q) v(vdd) i(Viout) $pix $copy $mem $bias $clamp $thr v(tslot_v) v(tclk0_v)
 tran 1n 0.83u 0 1n
-meas tran s_mc avg i(Viout) from=$t12 to=$t14
-meas tran s_low_mc avg i(Viout) from=$t12low to=$t14low
+meas tran s_mc avg i(Viout) from=$t13 to=$t15
+meas tran s_low_mc avg i(Viout) from=$t13low to=$t15low
 meas tran q_bright find v(q) at=$tq
 meas tran pix_s find $pix at=$t6
-meas tran pix_r avg $pix from=$t12 to=$t14
+meas tran pix_r avg $pix from=$t13 to=$t15
 meas tran copy_s find $copy at=$t6
-meas tran copy_r avg $copy from=$t12 to=$t14
-meas tran bias_r avg $bias from=$t12 to=$t14
-meas tran mem_r avg $mem from=$t12 to=$t14
-meas tran clamp_r avg $clamp from=$t12 to=$t14
+meas tran copy_r avg $copy from=$t13 to=$t15
+meas tran bias_r avg $bias from=$t13 to=$t15
+meas tran mem_r avg $mem from=$t13 to=$t15
+meas tran clamp_r avg $clamp from=$t13 to=$t15
 let pixel = abs(pix_s) - abs(pix_r)
 let copied = copy_s - copy_r
 let read = abs(bias_r) + clamp_r - mem_r - copy_r
@@ -146,7 +146,7 @@ reset
 save v(q) v(vdd) i(Viout) v(tslot_v) v(tclk0_v)
 tran 1n 0.58u 0 1n
 meas tran q_dark find v(q) at=$tq
-meas tran s_mc3 avg i(Viout) from=$t12 to=$t14
+meas tran s_mc3 avg i(Viout) from=$t13 to=$t15
 
 let offset = (tran2.s_mc - tran1.s_nom)*1e9
 let offset_low = (tran2.s_low_mc - tran1.s_low_nom)*1e9

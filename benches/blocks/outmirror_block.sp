@@ -32,14 +32,15 @@ XDUT m vdd iref r iout ibias vdd 0 outmirror
 .meas tran iout_full_ua find par('-i(Vmid)*1e6') at=1095n
 .meas tran vm_full_v find v(m) at=1095n
 
-* 0 to 2 uA and back: time constant and the mean error over integration slots 12 and 13
+* 0 to 2 uA and back, each step where rd closes in slot 7: time constant and the mean error over
+* integration slots 13 and 14
 * Time constants are step-response areas (Elmore), so no crossing level has to be guessed.
 .meas tran area_up integ par('-i(Vmid)') from=700n to=1100n
 .meas tran area_dn integ par('-i(Vmid)') from=1100n to=1500n
 .meas tran tau_up_ns param='(400n-1n-(area_up-iout_zero_na*1e-9*400n)/(iout_full_ua*1e-6-iout_zero_na*1e-9))*1e9'
 .meas tran tau_dn_ns param='((area_dn-iout_zero_na*1e-9*400n)/(iout_full_ua*1e-6-iout_zero_na*1e-9)-1n)*1e9'
-.meas tran up_avg avg par('-i(Vmid)*1e9') from=778n to=809n
-.meas tran dn_avg avg par('-i(Vmid)*1e9') from=1178n to=1209n
+.meas tran up_avg avg par('-i(Vmid)*1e9') from=794n to=825n
+.meas tran dn_avg avg par('-i(Vmid)*1e9') from=1194n to=1225n
 .meas tran dn_final find par('-i(Vmid)*1e9') at=1495n
 .meas tran err_up_na param='up_avg-iout_full_ua*1e3'
 .meas tran err_dn_na param='dn_avg-dn_final'

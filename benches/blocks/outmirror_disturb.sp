@@ -1,9 +1,9 @@
-* outmirror disturb: iout in slots 12 to 14 with r free, against twins with r held
-* Each pixel is one 16-slot cycle. rd closes at slot 7 and opens at slot 15, and the CDS current
-* steps with it. While rd is open the memory holds m near its sampling level, here 0.7 V through
-* 10 kOhm. Twin a has rrst released in slots 12 to 14 and the strobe in slot 14, twin b has rrst
-* held, so a less b is what r's motion does to iout. Twins c and d hold full scale and dark with rd
-* closed, and give those pixels' final values.
+* outmirror disturb: iout in slots 13 to 15 with r free, against twins with r held
+* Each pixel is one 16-slot cycle. rd closes at slot 7 and opens at the next cycle's slot 0, and
+* the CDS current steps with it. While rd is open the memory holds m near its sampling level, here
+* 0.7 V through 10 kOhm. Twin a has rrst released in slots 13 to 15 and the strobe in slot 15, twin b
+* has rrst held, so a less b is what r's motion does to iout. Twins c and d hold full scale and dark
+* with rd closed, and give those pixels' final values.
 .param tslot=15.625n tc0=50n cod=0 cr=0
 
 * supply, bias and references
@@ -29,7 +29,7 @@ Vid iod_m ioutd 0
 
 * CDS current per pixel: threshold, 60 nA above, 60 nA below, full scale, dark, threshold
 .func on(k) {tc0 + (16*k + 7)*tslot}
-.func off(k) {tc0 + (16*k + 15)*tslot}
+.func off(k) {tc0 + (16*k + 16)*tslot}
 Ima vdd ma pwl(0 0 {on(0)} 0 {on(0)+1n} 1.0u {off(0)} 1.0u {off(0)+1n} 0
 + {on(1)} 0 {on(1)+1n} 1.06u {off(1)} 1.06u {off(1)+1n} 0
 + {on(2)} 0 {on(2)+1n} 0.94u {off(2)} 0.94u {off(2)+1n} 0
@@ -59,9 +59,9 @@ Crpa xla.rp 0 {cr}
 Crpb xlb.rp 0 {cr}
 
 * phases through kit buffers
-.func rel(k) {tc0 + (16*k + 12)*tslot}
-.func stb(k) {tc0 + (16*k + 14)*tslot}
-.func end(k) {tc0 + (16*k + 15)*tslot}
+.func rel(k) {tc0 + (16*k + 13)*tslot}
+.func stb(k) {tc0 + (16*k + 15)*tslot}
+.func end(k) {tc0 + (16*k + 16)*tslot}
 Vrrst rrst_in 0 pwl(0 {vdd} {rel(0)} {vdd} {rel(0)+0.1n} 0 {end(0)} 0 {end(0)+0.1n} {vdd}
 + {rel(1)} {vdd} {rel(1)+0.1n} 0 {end(1)} 0 {end(1)+0.1n} {vdd}
 + {rel(2)} {vdd} {rel(2)+0.1n} 0 {end(2)} 0 {end(2)+0.1n} {vdd}
@@ -117,9 +117,9 @@ let expect = vector(6)*0
 let expect[1] = 1
 let expect[3] = 1
 while k < 6
-  let ta = t0 + (16*k + 12)*ts
-  let tb = t0 + (16*k + 15)*ts
-  let tq = t0 + (16*k + 15.5)*ts
+  let ta = t0 + (16*k + 13)*ts
+  let tb = t0 + (16*k + 16)*ts
+  let tq = t0 + (16*k + 16.5)*ts
   set ta = "$&ta"
   set tb = "$&tb"
   set tq = "$&tq"
@@ -143,8 +143,8 @@ while k < 6
   let k = k + 1
 end
 * full-scale and dark pixels against twins c and d
-let ta = t0 + (16*3 + 12)*ts
-let tb = t0 + (16*3 + 15)*ts
+let ta = t0 + (16*3 + 13)*ts
+let tb = t0 + (16*3 + 16)*ts
 set ta = "$&ta"
 set tb = "$&tb"
 meas tran fa avg i(Via) from=$ta to=$tb
@@ -152,8 +152,8 @@ meas tran fb avg i(Vib) from=$ta to=$tb
 meas tran fc avg i(Vic) from=$ta to=$tb
 let settle_full = (fa - fc)*1e9
 let settle_full_held = (fb - fc)*1e9
-let ta = t0 + (16*4 + 12)*ts
-let tb = t0 + (16*4 + 15)*ts
+let ta = t0 + (16*4 + 13)*ts
+let tb = t0 + (16*4 + 16)*ts
 set ta = "$&ta"
 set tb = "$&tb"
 meas tran da avg i(Via) from=$ta to=$tb

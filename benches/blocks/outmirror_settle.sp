@@ -17,21 +17,21 @@ Cr xcol.xcore.r 0 {cr}
 Crp xcol.xcore.xlatch.rp 0 {cr}
 Rirefp iref 0 1G
 
-* edge k presents slot k mod 16 of cycle k/16; the holds sit in the quarter slot before edges 38, 47, 54 and 63
-.param e38={tclk0+38*tslot-tslot/4} e47={tclk0+47*tslot-tslot/4+thold}
-.param e54={tclk0+54*tslot-tslot/4+2*thold} e63={tclk0+63*tslot-tslot/4+3*thold}
+* edge k presents slot k mod 16 of cycle k/16; the holds sit in the quarter slot before edges 38, 48, 54 and 64
+.param e38={tclk0+38*tslot-tslot/4} e48={tclk0+48*tslot-tslot/4+thold}
+.param e54={tclk0+54*tslot-tslot/4+2*thold} e64={tclk0+64*tslot-tslot/4+3*thold}
 * hold length, read back for the held pass's own edge times
 Vthold thold_v 0 {thold}
 Rthold thold_v 0 1G
 .func held(t0) {min(max(time-t0,0),thold)}
 .func inside(t0) {(time>t0)*(time<t0+thold)}
 
-* held pass: every recorded edge from index 38 (slot 6 of cycle 2) on waits thold, and again from 47, 54 and 63
-.func tshift(k) {hold*thold*((k>=38) + (k>=47) + (k>=54) + (k>=63))}
+* held pass: every recorded edge from index 38 (slot 6 of cycle 2) on waits thold, and again from 48, 54 and 64
+.func tshift(k) {hold*thold*((k>=38) + (k>=48) + (k>=54) + (k>=64))}
 
 * phase time: real time less the time spent holding
-Btau tau 0 V = time - {hold}*(held({e38}) + held({e47}) + held({e54}) + held({e63}))
-Bholding holding 0 V = {hold}*(inside({e38}) + inside({e47}) + inside({e54}) + inside({e63}))
+Btau tau 0 V = time - {hold}*(held({e38}) + held({e48}) + held({e54}) + held({e64}))
+Bholding holding 0 V = {hold}*(inside({e38}) + inside({e48}) + inside({e54}) + inside({e64}))
 
 * light in phase time: exposure in slots 15 and 0 before cycle 2, a 40-row frame's photocurrent until cycle 2's reset ends, none while holding
 .func step(x) {0.5*(1 + tanh(x/0.2n))}
@@ -42,7 +42,7 @@ Bl pd0 0 I = (1 - v(holding))*({iexp}*(step(v(tau)-{texp0}) - step(v(tau)-{texp0
 .control
 set num_threads=1
 
-* The output is read as an average over the window (slots 12 to 14), because i(Viout) alternates
+* The output is read as an average over the window (slots 13 to 15), because i(Viout) alternates
 * by a few nA from one step to the next. pd is read at the end of each sample and over each
 * window, so that the held pass's final value can be corrected for what pd lost to leakage
 * and light while it was held. The pixel's current would not do, since it carries x's settling.
@@ -57,15 +57,15 @@ let th = v(thold_v)[0]
 * times as variables, because the held pass opens a plot of its own
 let t = t0 + 38*ts
 set ts2 = "$&t"
-let t = t0 + 44*ts
+let t = t0 + 45*ts
 set tw2 = "$&t"
-let t = t0 + 47*ts
+let t = t0 + 48*ts
 set te2 = "$&t"
 let t = t0 + 54*ts
 set ts3 = "$&t"
-let t = t0 + 60*ts
+let t = t0 + 61*ts
 set tw3 = "$&t"
-let t = t0 + 63*ts
+let t = t0 + 64*ts
 set te3 = "$&t"
 meas tran iout2 avg i(Viout) from=$tw2 to=$te2
 meas tran iout3 avg i(Viout) from=$tw3 to=$te3
@@ -75,18 +75,18 @@ meas tran pds3 find v(pd0) at=$ts3
 meas tran pdr3 avg v(pd0) from=$tw3 to=$te3
 
 * In the held pass edge 38 comes one hold late and edge 54 three. Each final value is the
-* last 100 ns of the hold before edge 47 (two holds late) or edge 63 (four).
+* last 100 ns of the hold before edge 48 (two holds late) or edge 64 (four).
 let t = t0 + 38*ts + th
 set hs2 = "$&t"
-let t = t0 + 47*ts - ts/4 + 2*th - 101n
+let t = t0 + 48*ts - ts/4 + 2*th - 101n
 set hw2 = "$&t"
-let t = t0 + 47*ts - ts/4 + 2*th - 1n
+let t = t0 + 48*ts - ts/4 + 2*th - 1n
 set he2 = "$&t"
 let t = t0 + 54*ts + 3*th
 set hs3 = "$&t"
-let t = t0 + 63*ts - ts/4 + 4*th - 101n
+let t = t0 + 64*ts - ts/4 + 4*th - 101n
 set hw3 = "$&t"
-let t = t0 + 63*ts - ts/4 + 4*th - 1n
+let t = t0 + 64*ts - ts/4 + 4*th - 1n
 set he3 = "$&t"
 
 * same light history, held

@@ -11,21 +11,21 @@ Vdd vdd 0 {vdd}
 Iref iref 0 1u
 Rirefp iref 0 1G
 
-* edge k presents slot k mod 16 of cycle k/16; the holds sit in the quarter slot before edges 38, 47, 54 and 63
-.param e38={tclk0+38*tslot-tslot/4} e47={tclk0+47*tslot-tslot/4+thold}
-.param e54={tclk0+54*tslot-tslot/4+2*thold} e63={tclk0+63*tslot-tslot/4+3*thold}
+* edge k presents slot k mod 16 of cycle k/16; the holds sit in the quarter slot before edges 38, 48, 54 and 64
+.param e38={tclk0+38*tslot-tslot/4} e48={tclk0+48*tslot-tslot/4+thold}
+.param e54={tclk0+54*tslot-tslot/4+2*thold} e64={tclk0+64*tslot-tslot/4+3*thold}
 * hold length, read back for the held pass's own edge times
 Vthold thold_v 0 {thold}
 Rthold thold_v 0 1G
 .func held(t0) {min(max(time-t0,0),thold)}
 .func inside(t0) {(time>t0)*(time<t0+thold)}
 
-* held pass: every recorded edge from index 38 (slot 6 of cycle 2) on waits thold, and again from 47, 54 and 63
-.func tshift(k) {hold*thold*((k>=38) + (k>=47) + (k>=54) + (k>=63))}
+* held pass: every recorded edge from index 38 (slot 6 of cycle 2) on waits thold, and again from 48, 54 and 64
+.func tshift(k) {hold*thold*((k>=38) + (k>=48) + (k>=54) + (k>=64))}
 
 * phase time: real time less the time spent holding
-Btau tau 0 V = time - {hold}*(held({e38}) + held({e47}) + held({e54}) + held({e63}))
-Bholding holding 0 V = {hold}*(inside({e38}) + inside({e47}) + inside({e54}) + inside({e63}))
+Btau tau 0 V = time - {hold}*(held({e38}) + held({e48}) + held({e54}) + held({e64}))
+Bholding holding 0 V = {hold}*(inside({e38}) + inside({e48}) + inside({e54}) + inside({e64}))
 
 * light in phase time: exposure in slots 15 and 0 before cycle 2, a 40-row frame's photocurrent until cycle 2's reset ends, none while holding
 .func step(x) {0.5*(1 + tanh(x/0.2n))}
@@ -36,7 +36,7 @@ Bl pd0 0 I = (1 - v(holding))*({iexp}*(step(v(tau)-{texp0}) - step(v(tau)-{texp0
 .control
 set num_threads=1
 
-* front end's net current into the output diode (J less memory less copy) and iout, each averaged over slots 12 and 13
+* front end's net current into the output diode (J less memory less copy) and iout, each averaged over slots 13 and 14
 set c2 = @m.xcol.xcore.xvg.xc2.msky130_fd_pr__nfet_01v8[id]
 set mc = @m.xcol.xcore.xmem.xmc.msky130_fd_pr__nfet_01v8[id]
 set jc = @m.xcol.xcore.xmem.xjc.msky130_fd_pr__pfet_01v8[id]
@@ -50,8 +50,8 @@ set tsv = "$&t"
 let t = t0
 set t0v = "$&t"
 foreach cyc 1 2 3
-  let ta = $t0v + ($cyc*16 + 12)*$tsv
-  let tb = $t0v + ($cyc*16 + 14)*$tsv
+  let ta = $t0v + ($cyc*16 + 13)*$tsv
+  let tb = $t0v + ($cyc*16 + 15)*$tsv
   meas tran front_a avg front from=ta to=tb
   meas tran iout_a avg i(Viout) from=ta to=tb
   let front_na = front_a*1e9
