@@ -45,10 +45,12 @@ ROWS = [
     ("cmem vg", "p", ["XJC", "XJ1", "XJ2", "XJ3", "XJ4", "XJ5", "XJ6", "XJ7", "XJ8", "XJ9", "XJ10", "XK1", "XB2",
                       "XB5", "XB7", ("vg.XPA", "vg.XPB"), "vg.XS1", "vg.XS2", "vg.XS3", "vg.XS4", "vg.XS5", "vg.XB2",
                       "vg.XB3", "vg.XB5"], False),
-    ("outmirror", "n", ["XMRDN", "XMIVN", "XMBN", "dummy", "XMD1", "XKD1", "XMR1", "XKR1", "XMI1", "XKI1",
-                        "XKI2", "XMI2", "XKR2", "XMR2", "XKD2", "XMD2", "dummy"], True),
-    ("outmirror", "p", ["XMRDP", "XMIVP", "XMSIO", "XMSII", "dummy", "XMS1", "XMSR1", "XMSI1", "XMB1", "XMB2",
-                        "XMB3", "XMB4", "XMSI2", "XMSR2", "XMS2", "dummy", "XMCD", "XMCC",
+    # output units I R D D R I, with the diode pair in the middle, which keeps its inner node short
+    ("outmirror", "n", ["XMIVN", "XMBN", "XMRDN", "dummy", "XMI1", "XKI1", "XMR1", "XKR1", "XMD1", "XKD1",
+                        "XKD2", "XMD2", "XKR2", "XMR2", "XKI2", "XMI2", "dummy"], True),
+    # standing current I R B B S S B B R I, with od's pair in the middle
+    ("outmirror", "p", ["XMIVP", "XMSII", "XMSIO", "XMRDP", "dummy", "XMSI1", "XMSR1", "XMB1", "XMB2", "XMS1",
+                        "XMS2", "XMB3", "XMB4", "XMSR2", "XMSI2", "dummy", "XMCD", "XMCC",
                         "XRD1", "XRR1", "XRI1", "XRI2", "XRR2", "XRD2"], False),
     ("latch", "n", ["XMIN", "XMT", ("XMN1", "XMN2"), ("XMI1", "XMI2"), "XMV1N", "XMV2N", "XMA3", "XMA4",
                     "XMB3", "XMB4", ("XDNR1", "XDNR2"), "XCR", "XCRP"], True),
@@ -63,15 +65,21 @@ ROWS = [
 # Wiring on m and od slows the read by about 1 nA a fF at tt, so these nodes get the tracks nearest their rows.
 CRITICAL = ["cmem.vg", "m", "outmirror.od", "r", "latch.rp", "x", "latch.o1", "latch.o2"]
 
-# A held or deciding net keeps an empty track between itself and any net outside its group. The two
-# nets of a group may sit side by side, because their coupling is the same both ways. Next to each
-# other, m moved the held gate by 0.6 mV in the read, and one side of the latch saw the strobe and rp.
+# A held or deciding net keeps an empty track between itself and any net outside its group wherever their
+# tracks run side by side, and as much space where two tracks meet end to end on one level. The two nets
+# of a group may sit side by side, because their coupling is the same both ways. Next to each other, m
+# moved the held gate by 0.6 mV in the read, and one side of the latch saw the strobe and rp.
 GUARDED = [{"m", "outmirror.od"}, {"r", "latch.rp"}, {"latch.o1", "latch.o2"}, {"latch.x1", "latch.x2"},
            {"cmem.vg"}]
 
 # A met4 joint of one of these nets keeps 1 um from the other's stubs. The held gate's joint had run
 # beside m's stub at the switch.
 HELD_APART = [{"m", "cmem.vg"}]
+
+# r and od meet in the channel between the outmirror rows, where side by side they shared 3.4 fF and
+# cost 11 nA of read error. Tracks of the two sets keep this much metal-to-metal space wherever they
+# overlap, and the first set's tracks also keep it from the second set's devices in the rows either side.
+CLEAR_OF = [({"r", "latch.rp"}, {"m", "outmirror.od"}, 4000)]
 
 # The memory switch has m and the held gate on its two columns. At the minimum pitch their strips and
 # stubs put 0.8 fF between them, which moved the held current by about 35 nA as m rose to the read level.
@@ -88,6 +96,7 @@ MIM_CLEARANCE = 1300
 TRACK_PITCH = 700
 TRACK_WIDTH = 400
 STUB_WIDTH = 280
+SLACK = 2 * TRACK_PITCH
 
 
 def snap(value):
@@ -179,8 +188,10 @@ class Item:
                 max(s[3] for s in self.shapes), max(s[4] for s in self.shapes))
 
 
-def contact_column(item, xc, bottom, top, margin):
-    """Licons, li1, mcons and met1 over a diffusion column, with via1 under it."""
+def contact_column(item, xc, bottom, top, margin, strap=None):
+    """Licons, li1, mcons and met1 over a diffusion column, with via1 under it.
+
+    A strapped column has no via1: its met1 runs up to the strap's height instead."""
     count = max(1, (top - bottom - 2 * margin - 170) // 340 + 1)
     span = (count - 1) * 340 + 170
     start = snap(bottom + (top - bottom - span) / 2)
@@ -196,6 +207,9 @@ def contact_column(item, xc, bottom, top, margin):
     start = snap(li_bottom + (li_top - li_bottom - span) / 2)
     for k in range(count):
         item.box("mcon", xc - 85, start + 360 * k, xc + 85, start + 360 * k + 170)
+    if strap is not None:
+        item.box("met1", xc - 130, start - 60, xc + 130, strap)
+        return None
     item.box("met1", xc - 130, bottom - 535, xc + 130, start + span + 60)
     item.box("via1", xc - 75, bottom - 450, xc + 75, bottom - 300)
     item.box("met2", xc - 140, bottom - 535, xc + 140, bottom - 215)
@@ -216,8 +230,15 @@ def mos_strip(kind, vt, width, length, columns, gate, spread=0):
     if vt == "nvt":
         item.box("hvi", -200, -200, total + 200, width + 200)
         item.box("lvid", -100, -100, total + 100, width + 100)
+    # Columns on the gate's own net, a diode's drain or an idle device's source, join the gate contact in
+    # met1 on the gate side, so they need no stub or track.
+    strapped = []
     for i, net in enumerate(columns):
         xc = 145 + i * pitch
+        if net == gate:
+            contact_column(item, xc, 0, width, 60, strap=width + 600)
+            strapped.append(xc)
+            continue
         stub = contact_column(item, xc, 0, width, 60)
         item.terminals.append((net, xc, stub, "down", True))
 
@@ -231,7 +252,8 @@ def mos_strip(kind, vt, width, length, columns, gate, spread=0):
     item.box("npc", gx - 185, width + 250, gx + 185, width + 620)
     item.box("li", gx - 165, width + 270, gx + 165, width + 600)
     item.box("mcon", gx - 85, width + 350, gx + 85, width + 520)
-    item.box("met1", gx - 165, width + 270, gx + 165, width + 600)
+    item.box("met1", min([gx - 165] + [xc - 130 for xc in strapped]), width + 270,
+             max([gx + 165] + [xc + 130 for xc in strapped]), width + 600)
     item.box("via1", gx - 75, width + 360, gx + 75, width + 510)
     item.box("met2", gx - 140, width + 275, gx + 140, width + 595)
     item.terminals.append((gate, gx, width + 275, "up", True))
@@ -563,9 +585,17 @@ def place_run(placed, kind, items, x):
 
 def draw(core_ports, devices, out):
     rows = build_rows(devices)
+    # each row's devices by net, for the clearance from their tracks
     layout = []
+    presence = []
     for kind, items, mirrored in rows:
         placed = place_row(kind, items)
+        present = {}
+        for item, dx in placed:
+            x1, _, x2, _ = item.bbox()
+            for net in {terminal[0] for terminal in item.terminals}:
+                present.setdefault(net, []).append((x1 + dx, x2 + dx))
+        presence.append(present)
         shapes, terminals = [], []
         for item, dx in placed:
             shapes.extend((s[0], s[1] + dx, s[2], s[3] + dx, s[4]) for s in item.shapes)
@@ -591,36 +621,129 @@ def draw(core_ports, devices, out):
         return sorted(stubs, key=lambda net: (CRITICAL.index(net) if net in CRITICAL else len(CRITICAL),
                                               net in RAIL.values(), -stubs[net]))
 
+    def extents(terminals, direction):
+        spans = {}
+        for net, x, _, way, _ in terminals:
+            if way == direction and count[net] > 1:
+                low, high = spans.get(net, (x - SLACK, x + SLACK))
+                spans[net] = (min(low, x - SLACK), max(high, x + SLACK))
+        return spans
+
+    # Each net's tracks from the bottom up, a channel's lower side before its upper side. A track
+    # reserves its level a little past its end stubs, and where two neighbours do not overlap, both
+    # reserve the gap between them, so that the met4 joint always finds a place.
+    sides = [(extents(layout[k - 1][1], "up") if k > 0 else {},
+              extents(layout[k][1], "down") if k < len(layout) else {}) for k in range(len(layout) + 1)]
+    chain = {}
+    for k, pair in enumerate(sides):
+        for side, spans in enumerate(pair):
+            for net in spans:
+                chain.setdefault(net, []).append((k, side))
+    for net, keys in chain.items():
+        for (k1, s1), (k2, s2) in zip(keys, keys[1:]):
+            first, second = sides[k1][s1][net], sides[k2][s2][net]
+            gap = (min(first[1], second[1]), max(first[0], second[0]))
+            if gap[0] < gap[1]:
+                sides[k1][s1][net] = (min(first[0], gap[0]), max(first[1], gap[1]))
+                sides[k2][s2][net] = (min(second[0], gap[0]), max(second[1], gap[1]))
+
     def group(net):
         return next((k for k, members in enumerate(GUARDED) if net in members), None)
 
-    # track positions in pitches, with an empty one wherever a guarded net meets another group
-    def spaced(nets):
-        place = []
-        for k, net in enumerate(nets):
-            step = 0 if k == 0 else 1
-            if k and net != nets[k - 1] and group(net) != group(nets[k - 1]) and (
-                    group(net) is not None or group(nets[k - 1]) is not None):
-                step = 2
-            place.append((place[-1] if place else 0) + step)
-        return place
+    # Tracks that run side by side sit this many pitches apart: an empty track wherever a guarded net
+    # meets another group, and CLEAR_OF's space. Where two tracks share a level, their ends keep a margin
+    # set the same way.
+    def rule(first, second):
+        if first == second:
+            return 1, 1000
+        if space_between(first, second):
+            space = space_between(first, second) + TRACK_WIDTH
+            return math.ceil(space / TRACK_PITCH), space
+        if group(first) != group(second) and (group(first) is not None or group(second) is not None):
+            return 2, 1000 + TRACK_PITCH
+        return 1, 1000
+
+    def beside(first, second, margin):
+        return first[0] - margin < second[1] and second[0] - margin < first[1]
+
+    def conflicts(net, spans, others, other_spans):
+        for other in others:
+            pitches, margin = rule(net, other)
+            if beside(spans[net], other_spans[other], margin):
+                yield other, pitches
+
+    # the first level that keeps CLEAR_OF's space from the row's devices on the other set's nets
+    def first_level(net, spans, present, clearance):
+        lowest = 0
+        for one, other, space in CLEAR_OF:
+            if net in one and any(beside(spans[net], extent, space) for name in other
+                                  for extent in present.get(name, [])):
+                lowest = max(lowest, math.ceil((space - clearance) / TRACK_PITCH))
+        return lowest
+
+    # levels from the row outward: each net in turn of priority takes the lowest level the rules allow
+    def stacked(nets, spans, present, clearance):
+        level = {}
+        for net in nets:
+            near = list(conflicts(net, spans, level, spans))
+            at = first_level(net, spans, present, clearance)
+            while any(abs(at - level[other]) < pitches for other, pitches in near):
+                at += 1
+            level[net] = at
+        return level
+
+    # both sides of a channel, the upper one counted down from the top
+    def spaced(lower, upper, low_spans, up_spans, low_present, up_present, clearance):
+        low = stacked(lower, low_spans, low_present, clearance)
+        up = stacked(upper, up_spans, up_present, clearance)
+        top = max(list(low.values()) + list(up.values()), default=0)
+        if low and up:
+            pairs = [(low[a], up[b], pitches) for a in low
+                     for b, pitches in conflicts(a, low_spans, up, up_spans)]
+            while any(top - there - here < pitches for here, there, pitches in pairs):
+                top += 1
+        return low, {net: top - there for net, there in up.items()}, top
+
+    # the stretch of its level that each track may grow into for a joint, short of any track the rules keep it from
+    width = max(s[3] for shapes, _ in layout for s in shapes)
+
+    def free_room(low, up, low_y, up_y, low_spans, up_spans):
+        pieces = [(net, low[net], low_spans[net], low_y[net]) for net in low]
+        pieces += [(net, up[net], up_spans[net], up_y[net]) for net in up]
+        room = {}
+        for net, level, (start, end), yt in pieces:
+            left, right = 0, width
+            for other, there, (other_start, other_end), other_y in pieces:
+                pitches, margin = rule(net, other)
+                if (other, other_y) == (net, yt) or abs(level - there) >= pitches:
+                    continue
+                if other_end <= start:
+                    left = max(left, other_end + margin)
+                elif other_start >= end:
+                    right = min(right, other_start - margin)
+            room[(net, yt)] = (left, right)
+        return room
 
     # channels below, between and above the rows
     cell = gdstk.Cell("core")
     tracks = []
     stubs = []
+    room = {}
     y = 0
     for k in range(len(layout) + 1):
         lower = routed(layout[k - 1][1], "up") if k > 0 else []
-        upper = routed(layout[k][1], "down")[::-1] if k < len(layout) else []
+        upper = routed(layout[k][1], "down") if k < len(layout) else []
+        low_spans, up_spans = sides[k]
         # met3 keeps 1.2 um from a MIM's bottom plate
         near_mim = any(s[0] == "capm" for j in (k - 1, k) if 0 <= j < len(layout) for s in layout[j][0])
         clearance = MIM_CLEARANCE if near_mim else CLEARANCE
         y += clearance + TRACK_WIDTH // 2
-        place = spaced(lower + upper)
-        low_y = {net: y + place[i] * TRACK_PITCH for i, net in enumerate(lower)}
-        up_y = {net: y + place[len(lower) + i] * TRACK_PITCH for i, net in enumerate(upper)}
-        y += (place[-1] if place else 0) * TRACK_PITCH + TRACK_WIDTH // 2 + clearance
+        low, up, top = spaced(lower, upper, low_spans, up_spans, presence[k - 1] if k > 0 else {},
+                              presence[k] if k < len(layout) else {}, clearance)
+        low_y = {net: y + there * TRACK_PITCH for net, there in low.items()}
+        up_y = {net: y + there * TRACK_PITCH for net, there in up.items()}
+        room.update(free_room(low, up, low_y, up_y, low_spans, up_spans))
+        y += top * TRACK_PITCH + TRACK_WIDTH // 2 + clearance
 
         if k > 0:
             for net, x, ys, way, _ in layout[k - 1][1]:
@@ -660,7 +783,7 @@ def draw(core_ports, devices, out):
     def apart(first, second):
         return {first, second} in HELD_APART
 
-    joints = place_trunks(levels, spans, [s for shapes, _ in layout for s in shapes if s[0] == "met4"],
+    joints = place_trunks(levels, spans, room, [s for shapes, _ in layout for s in shapes if s[0] == "met4"],
                           stubs, apart)
     ends = {key: list(xs) for key, xs in spans.items()}
     for net, x, low, high in joints:
@@ -688,10 +811,20 @@ def draw(core_ports, devices, out):
     print(f"{out}: {len(devices)} devices in {len(layout)} rows, {x2 - x1:.1f} x {y2 - y1:.1f} um")
 
 
-def place_trunks(levels, spans, mim_met4, net_stubs, apart):
+def space_between(first, second):
+    """The metal-to-metal space that CLEAR_OF asks between two nets, or 0."""
+    for one, other, space in CLEAR_OF:
+        if (first in one and second in other) or (first in other and second in one):
+            return space
+    return 0
+
+
+def place_trunks(levels, spans, room, mim_met4, net_stubs, apart):
     """met4 joins each net's tracks in order of height, each joint where the two tracks overlap or come nearest.
 
-    A joint keeps clear of the stubs of every net that apart() says it must not couple to."""
+    A joint stays where both its tracks have room to grow on their levels, and keeps clear of the stubs of
+    every net that apart() says it must not couple to. Where the overlap allows, it also crosses no track
+    of a net that CLEAR_OF keeps its net from, and keeps that space from the other net's joints."""
     blocked = [(s[1] - 1500, s[2] - 1500, s[3] + 1500, s[4] + 1500) for s in mim_met4]
     guard = 1000
     joints = []
@@ -705,6 +838,8 @@ def place_trunks(levels, spans, mim_met4, net_stubs, apart):
         below, above = spans[(net, low)], spans[(net, high)]
         left, right = max(min(below), min(above)), min(max(below), max(above))
         centre = snap((left + right) / 2)
+        inside = (max(room[(net, low)][0], room[(net, high)][0]), min(room[(net, low)][1], room[(net, high)][1]))
+        reach = max(centre - inside[0], inside[1] - centre)
         stubs = below + above
         y1, y2 = low - 600, high + 600
 
@@ -712,7 +847,7 @@ def place_trunks(levels, spans, mim_met4, net_stubs, apart):
                     for other, sx, ys, yt in net_stubs if apart(net, other)]
 
         def fits(x):
-            return (x >= 0
+            return (inside[0] <= x <= inside[1]
                     and not any(kx1 < x + 200 and x - 200 < kx2 and ky1 < y2 and y1 < ky2
                                 for kx1, ky1, kx2, ky2 in keep_out)
                     and all(abs(x - stub) >= 450 for stub in stubs)
@@ -721,10 +856,25 @@ def place_trunks(levels, spans, mim_met4, net_stubs, apart):
                     and not any(bx1 < x + 200 and x - 200 < bx2 and by1 < y2 and y1 < by2
                                 for bx1, by1, bx2, by2 in blocked))
 
-        step = 0
-        while not fits(centre + TRACK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)):
-            step += 1
-        x = centre + TRACK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
+        shunned = [(min(xs) - 400, yt - 200, max(xs) + 400, yt + 200)
+                   for (other, yt), xs in spans.items() if space_between(net, other)]
+        shunned += [(tx - 400 - space_between(net, name), ty1, tx + 400 + space_between(net, name), ty2)
+                    for name, tx, ty1, ty2 in taken if space_between(net, name)]
+
+        def quiet(x):
+            return not any(kx1 < x and x < kx2 and ky1 < high and low < ky2 for kx1, ky1, kx2, ky2 in shunned)
+
+        def around(reach):
+            step = 0
+            while TRACK_PITCH * ((step + 1) // 2) <= reach:
+                yield centre + TRACK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
+                step += 1
+
+        x = next((x for x in around(abs(right - left) // 2) if fits(x) and quiet(x)), None)
+        if x is None:
+            x = next((x for x in around(reach) if fits(x)), None)
+        if x is None:
+            raise SystemExit(f"no room for a met4 joint of {net} between {low / 1000} and {high / 1000} um")
         taken.append((net, x, y1, y2))
         placed.append((net, x, low, high))
     return placed

@@ -9,7 +9,7 @@ XMRDP m rdb od vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 XMIVN rdb rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one switch gate
 XMIVP rdb rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
 
-* output diode, r copy and iout copy, placed D R I I R D
+* output diode, r copy and iout copy, placed I R D D R I
 * Source degeneration sets the copy ratio at 0.3 V of effective overdrive with little gate area,
 * which is what lets 0.7 % matching and a fast diode fit under the 1.27 V ceiling of m at 1.62 V.
 * Each unit has a native cascode with its gate on od, the diode's own too, so every unit's drain sits
@@ -35,7 +35,7 @@ XRI2 rim vss vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
 XRR2 rrm vss vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
 XRD2 rdm vss vss sky130_fd_pr__res_high_po w=0.6 l=145 $ segment
 
-* standing current, 0.5 uA into od, r and iout, placed S R I B B B B I R S
+* standing current, 0.5 uA into od, r and iout, placed I R B B S S B B R I
 XMBN pb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as the bias diode, 1 uA
 XMB1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: long for 5 nA pair matching at 0.5 uA
 XMB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
