@@ -1,8 +1,8 @@
 * function: the whole column with its sequencer reads 8 rows against a 1 uA threshold
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
-* pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
-.param ithr=1u cpd=20f texp=90n tframe={10/(pixel_rate/4e6)*1u}
+* pd holds about 32 fF with the readout stack's gates, and the light sources are set from it
+.param ithr=1u cpd=32f texp=90n tframe={10/(pixel_rate/4e6)*1u}
 
 * swing of each row in V: saturated, dark, then alternately above and below threshold
 * the saturated row stops near 0.15 V and gets no light after its exposure, because ngspice loses convergence where pd crosses ground and the reset device starts to clamp it

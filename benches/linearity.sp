@@ -6,8 +6,8 @@ Vdd vdd 0 {vdd}
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .func tshift(k) {0}
-* pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
-.param cpd=20f texp={1.6*tslot} tframe=10u icont={0.1*cpd/tframe}
+* pd holds about 32 fF with the readout stack's gates, and the light sources are set from it
+.param cpd=32f texp={1.6*tslot} tframe=10u icont={0.1*cpd/tframe}
 * exposures start just after the strobe in slot 15 and end early in the next sample
 .param tex={tclk0+15.2*tslot}
 Iref iref 0 1u

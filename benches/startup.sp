@@ -14,7 +14,7 @@ Iref iref 0 1u
 Rirefp iref 0 1G
 
 * exposure in slots 15 and 0 of every cycle, as in mc
-.param cpd=20f texp={1.6*tslot} swthr=0.08
+.param cpd=32f texp={1.6*tslot} swthr=0.08
 .param tex={tclk0+15.2*tslot}
 Il0 pd0 0 pulse(0 {swthr*cpd/texp} {tex} 0.5n 0.5n {texp-0.5n} {16*tslot})
 

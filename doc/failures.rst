@@ -431,18 +431,58 @@ J's line filter unmasked the read path's lag
    is left to the settling work. ``settle`` at ss_hot now reads 64.9 nA at
    full scale and 41.1 nA for the dark read after it.
 
-Dark read after full scale (open)
-   With the layout fixes and the earlier reset, ``settle`` at ss_hot reads
+Dark read after full scale
+   With the layout fixes and the earlier reset, ``settle`` at ss_hot read
    13.8 nA at full scale and 62.3 nA for the dark read after it (extracted
-   core). A probe of the same run shows why. While the pixel is held in
-   reset, pd sits 13 mV above its level after the release (the reset
-   switch's own charge), so the column current is 0.12 uA low during slot 7,
-   when rd is already closed. The output diode, at its 0.5 uA standing
-   current, is then slower than the window in discharging. Attempts: the
-   pixel reset in slot 6 alone (dark 56.2 nA, full scale 22.4 nA), and no
-   steering of the iout standing current, so that od waits at the dark
-   level (52.6 and 16.3 nA, but the threshold reads at ss_hot moved about
-   10 nA dark). Both were reverted, and the row stays open.
+   core). While the pixel is held in reset, pd sits 13 mV above its level
+   after the release (the reset switch's own charge), so the column current
+   is 0.12 uA low during slot 7, when rd is already closed, and the output
+   diode at its 0.5 uA standing current was slower than the window in
+   discharging. Attempts: the pixel reset in slot 6 alone (dark 56.2 nA,
+   full scale 22.4 nA), and no steering of the iout standing current, so
+   that od waits at the dark level (52.6 and 16.3 nA, but the threshold
+   reads at ss_hot moved about 10 nA dark). Both were reverted. The row was
+   met later by the read path's own time constant (``Read path at
+   4 Mpixel/s``).
+
+Read path at 4 Mpixel/s
+   After J's line was filtered, ``settle`` at ss_hot read 64.9 nA at full
+   scale and 41.1 nA for the dark read after it (extracted core). We split
+   the error with holds at the end of the sample and at the end of the read,
+   on copies of the extracted deck with node voltages and device currents
+   saved. About 21 nA at full scale was the memory's sample, still 32 nA
+   high at the end of slot 5. In slot 15 no row was selected, so the virtual
+   ground fell to its standing current and x dipped 54 mV, and on the next
+   select it overshot 28 mV and took three slots to settle, which left the
+   memory three slots of its 15 ns time constant. The other 45 nA was the
+   read, with a 48 ns time constant at full scale (3.5 uS of degenerated
+   diode against about 170 fF on od and m). Removing a wiring capacitance
+   from the deck showed how much each part cost at full scale: od to vss
+   13.7 fF, 12.5 nA; od to r 3.4 fF, 11.4 nA; the rest of od's wiring
+   9 nA; m's wiring 18 nA; half of J's cascode 9 nA. Three design changes,
+   each judged with ``settle`` at ss_hot on the extracted core (full scale,
+   then dark):
+
+   - One row always selected, handed to the next on the edge that ends the
+     strobe, the sample in slots 0 to 5 and the read through slot 15, so
+     that the freed slot goes to the read: 38.9 and 30.6 nA.
+   - J's cascode at 16 um instead of 32 um: 31.9 and 27.7 nA. J then loses
+     3.5 nA between m at 0.65 V and 1.25 V at ss_cold, against 2 nA before.
+   - The core drawn again with the read switch and the steering switch
+     beside the unit arrays, od's standing-current pair in the middle of its
+     group, and r kept 4 um from od and m: od's wiring from 30.0 to 22.1 fF,
+     od to r from 3.4 to 0.22 fF, m from 20.1 to 18.6 fF. 16.1 and 17.8 nA,
+     met.
+
+   Other edits of the extracted deck were read and not taken (totals before
+   the bench's correction for the pixel's drift, full scale and dark): the
+   output units at 2.8/1 um with the same area (-32 and +27 nA, dark worse
+   and the match left to the Vt term), rd one slot later (-21 and +31 nA),
+   the pixel reset in slot 6 alone (-37 and +19 nA), no steering (-41 and
+   +6 nA), half the iout standing current steered (-36 and +16 nA), and a
+   0.4 pF store, which settles the sample (-21 to -5 nA) but doubles the
+   bandwidth of the sampled noise, while ``noise_cds`` at tt has 0.1 nA of
+   margin. The 8 Mpixel/s stretch figure is 304 nA.
 
 First read after power-up read the first exposure
    The first read after the ramp sat 64 nA above the read 1.75 us later,

@@ -17,6 +17,9 @@ XCJ pb vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, bottom plate on vdd
 * XB8 gives M1 about 0.15 V of drain voltage over saturation, so the read level barely moves it
 XB5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcp's bypass: the noise of XB5 and XB6 reached J through its 16 um cascode, near 4 MHz where CDS doubles it
+XB9 vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ with XB10, 126 um2 of gate, about 1 pF, a 1.5 MHz pole with XB5
+XB10 vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ two halves, so that every part of the diffusion stays near a tap
 XB7 vcn pbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -10,11 +10,14 @@ XM1 pd rst vrst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XD1 vss pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 
 * triode readout
-* three 1.68 um by 0.4 um in series act as one 1.68 um by 1.2 um: W/L 1.4 for about 12 uA/V at Vsd 0.14 V and 2 um2 of gate for 4.1 mV sigma(Vt)
-* Short series devices keep the threshold of a 0.4 um device. At reset at ss_cold the stack's worst device keeps 51 mV of triode margin, a single 1.2 um device 30 mV (pixel_block, schematic).
-XM2A a2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XM2B a3 pd a2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XM2C a pd a3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* four 2.24 um by 0.4 um in series act as one 2.24 um by 1.6 um: W/L 1.4 for about 12 uA/V at Vsd 0.14 V, and 3.6 um2 of gate
+* The readout's own gain mismatch is the largest single term of the CDS offset, so the stack has 1.8 times the gate of
+* the first pixel's three devices. pd then holds 32 fF instead of 20 fF.
+* Short series devices keep the threshold of a 0.4 um device, which keeps the stack in triode at reset at ss_cold.
+XM2A a2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+XM2B a3 pd a2 vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+XM2C a4 pd a3 vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+XM2D a pd a4 vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
 
 * row switch
 * 2 um wide: about 3 kOhm at ss_cold, 15 mV at a saturated pixel's 5 uA

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .func tshift(k) {0}
-.param cpd=20f texp={1.6*tslot} tframe=10u
+.param cpd=32f texp={1.6*tslot} tframe=10u
 .param swthr=0.08 swlow=0.016
 .param ithr=1u
 Iref iref 0 {ithr}

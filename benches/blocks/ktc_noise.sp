@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 .param tclk0=10n tslot=15.625n
 
 * selected pixel at threshold light, reset off, pd held through 1 kOhm
-* pd would float on its own 20 fF in the sample phase. Holding it keeps the pixel's reset noise,
+* pd would float on its own 32 fF in the sample phase. Holding it keeps the pixel's reset noise,
 * which is not the memory's, out of the figure.
 .param swing=0.08
 Vpix vpix_s 0 dc {vdd-1.25-swing} ac 1

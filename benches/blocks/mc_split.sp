@@ -7,8 +7,8 @@ Vdd vdd 0 {vdd}
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n
 .func tshift(k) {0}
-* pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
-.param cpd=20f texp={1.6*tslot} tframe=10u
+* pd holds about 32 fF with the readout stack's gates, and the light sources are set from it
+.param cpd=32f texp={1.6*tslot} tframe=10u
 * threshold-level light (about 1 uA of CDS current) and 10 % of full scale
 .param swthr=0.08 swlow=0.016
 * the threshold stays fixed within a pass, because the threshold mirror's gate takes about 1 us to settle

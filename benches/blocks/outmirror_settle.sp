@@ -6,8 +6,8 @@ Vdd vdd 0 {vdd}
 .include $ROOT/benches/onerow.inc
 
 .param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=80n thold=2u hold=0
-* pd holds about 20 fF with the readout stack's gates, and the light sources are set from it
-.param cpd=20f texp={1.6*tslot} tframe=10u swing=0.16
+* pd holds about 32 fF with the readout stack's gates, and the light sources are set from it
+.param cpd=32f texp={1.6*tslot} tframe=10u swing=0.16
 .param iexp={swing*cpd/texp} icont={swing*cpd/tframe}
 Iref iref 0 1u
 * layout wiring, 35 fF on od, r and rp when set
