@@ -5,10 +5,10 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/onerow.inc
 
-* The sequencer is held in reset for the datasheet's power-up wait of 5 us after the ramp, with the
+* The sequencer is held in reset for the datasheet's power-up wait of 6 us after the ramp, with the
 * memory sampling, so the bias line filters settle at their working levels. Then row 0 is read over
 * and over at threshold-level light.
-.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=15.0547u
+.param pixel_rate=4e6 tslot={1/(16*pixel_rate)} tclk0=16.0547u
 .func tshift(k) {0}
 Iref iref 0 1u
 Rirefp iref 0 1G
@@ -22,7 +22,7 @@ Il0 pd0 0 pulse(0 {swthr*cpd/texp} {tex} 0.5n 0.5n {texp-0.5n} {16*tslot})
 set num_threads=1
 set pix = @m.xcol.xrow0.xm3.msky130_fd_pr__pfet_01v8[id]
 save v(xcol.x) v(vref) v(vdd) i(Viout) $pix v(tslot_v) v(tclk0_v)
-tran 2n 17.35u 0 2n
+tran 2n 18.35u 0 2n
 meas tran vx find v(xcol.x) at=12u
 meas tran vr find v(vref) at=12u
 let vx_err_mv = abs(vx - vr)*1e3

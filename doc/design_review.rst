@@ -341,8 +341,9 @@ Review of the extracted channel
 The channel with its drawn core was run again at every corner and read: the
 settle bench with node voltages in every slot, a .noise of the sampling and
 reading states, the latch's currents in the window at ff, 1.62 V and 85 C,
-and the mismatch run at other thresholds. E2, the read path's settling, is
-left for the settling work and is not in this table.
+and the mismatch run at other thresholds. E2, the read path's settling, was
+taken up after the others, together with N2 from the review of the second
+and third stages.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +369,19 @@ left for the settling work and is not in this table.
        the filtered lines settle at their working level before the first
        pixel.
      - ``noise_cds``, ``startup_read``
+   * - E2
+     - The dark read after full scale settled to 62.3 nA at ss_hot on the
+       extracted core against 20 nA, with about 125 fF on od and m hanging
+       on a degenerated diode of about 3 uS. The schematic core read 20 nA,
+       so only the extracted core can judge the row.
+     - serious
+     - One row always selected, handed over on the edge that ends the
+       strobe, so that the virtual ground never falls to its standing
+       current and the freed slot goes to the read (rd from slot 7 to 15);
+       J's cascode at 16 um; the core drawn again with od's wiring from
+       30.0 to 22.1 fF and r kept 4 um from od and m (od to r 0.22 fF).
+       Each step is in doc/failures.rst, Read path at 4 Mpixel/s.
+     - ``settling``, ``core_read``
    * - E3
      - XDTRIM, a minimum-length off pfet on rp, leaked 26 nA at ff, 1.62 V
        and 85 C and moved every decision about 31 nA toward bright.
@@ -400,3 +414,31 @@ left for the settling work and is not in this table.
        the line in the read path's lag (doc/error_budget.rst, Threshold
        range), which the settling work takes up.
      - ``systematic_low``, ``systematic_top``, ``decide_top``
+
+Review of the second and third stages
+-------------------------------------
+
+The plan for the closed channel and for a row of columns with a shared
+threshold DAC was reviewed by working cases through it with short block
+runs. N2 bears on the channel and is taken up here. N1 and N3 to N6 belong
+to the row, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N2
+     - A current buffer between m and od has no headroom at 1.62 V. Only a
+       pfet with its source on m can carry the CDS current, and with od at
+       1.25 V (ss_cold, 2 uA threshold) m would sit near 1.35 V, where J
+       is 14.6 nA low.
+     - serious
+     - No buffer. The read path was made faster by the other ways: the
+       slot table, J's narrower cascode and less wiring on od and m (E2).
+       J at 16 um loses 3.5 nA between m at 0.65 V and 1.25 V at ss_cold.
+     - ``settling``

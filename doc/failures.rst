@@ -175,6 +175,29 @@ Readout of one long device
    devices in series left 49 mV. Fix: three 0.4 um devices in series
    (51 mV), the same W/L and gate area.
 
+Readout gain mismatch at ff, 1.62 V and -20 C
+   After the core was drawn again, the mismatch run at ff, 1.62 V, -20 C
+   read an offset sigma of 21.6 nA, and with vcp's bypass added 25.1 nA.
+   A redrawn layout changes the extractor's device list and so the order of
+   the fixed-seed draws, and the pixel's share moved from 12.8 to 18.0 nA
+   between two such draws. We ran 120 samples of that condition instead:
+   23.3 nA, of which 17.6 nA is the pixel's share (the change of the pixel's
+   own difference) and 14.5 nA the core's. The readout stack's gain
+   mismatch is larger there than the 2 to 3 nA that the schematic split
+   gave at tt. Fix: four 2.24 um by 0.4 um devices in series, the same W/L
+   with 1.8 times the gate area. The same 120 samples read 17.5 nA (pixel
+   10.9 nA, core 15.1 nA). pd then holds 32 fF instead of 20 fF, and the
+   benches set their light from that. The price is linearity at ss_cold
+   (2.5 % to 3.4 %), the settling at ss_hot (17.8 to 19.6 nA) and the
+   first read after power-up (see below).
+
+First read after power-up with the larger pixel
+   With the slot table's longer interval between the sample and the read
+   and the larger readout, the first read after a 5 us power-up wait was
+   22.2 nA from the settled read at ss_cold, against 20 nA, because the
+   filtered bias lines still drift. Fix: the power-up wait is 6 us (12.9 nA
+   at ss_cold).
+
 Layout
 ------
 
