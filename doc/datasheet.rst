@@ -153,10 +153,10 @@ row also runs at 1.62 V at both ends of the temperature range on tt, ss and
 ff, which includes fast and hot at low supply.
 
 The bias lines of J and of the virtual ground are filtered with a 1 us time
-constant, so rst_n must stay low for 5 us after the supply has reached its
+constant, so rst_n must stay low for 6 us after the supply has reached its
 level. In reset the sequencer keeps smp asserted, so the memory samples and
 its bias source stays saturated while the lines settle. The startup bench
-releases reset 5 us after a 10 us ramp, and its first read is within 18.5 nA
+releases reset 6 us after a 10 us ramp, and its first read is within 12.9 nA
 of a read 1.75 us later at every corner (row startup_read). At the end of
 the ramp itself the lines still sit 8 to 10 mV (J's line and pb) and 40 mV
 (nbs) from their diodes at tt (schematic probe of the same bench), and they
@@ -201,13 +201,13 @@ view (100 C) lies beyond the channel's slow end.
      - extracted core
    * - offset_sigma: CDS offset sigma, 40 samples
      - at most 20 nA
-     - 17.8 nA
-     - ff_cold (13.3 tt, 10.6 ss_hot, 14.0 ss_cold)
+     - 16.2 nA
+     - ff_cold (13.0 tt, 10.1 ss_hot, 13.8 ss_cold)
      - extracted core
    * - offset_sigma_1v62: the same at the six 1.62 V conditions
      - at most 20 nA
-     - 18.1 nA
-     - ff, -20 C (10.6 to 16.4 elsewhere)
+     - 15.5 nA
+     - ff, -20 C
      - extracted core
    * - decide_yield: right at 60 nA either side, 40 samples
      - at least 0.95
@@ -216,22 +216,22 @@ view (100 C) lies beyond the channel's slow end.
      - extracted core
    * - settling: error at the strobe, 4 Mpixel/s
      - at most 20 nA
-     - 64.9 nA, not met
+     - 19.6 nA
      - ss_hot
      - extracted core
    * - linearity: deviation from a line over the swing
      - at most 4 %
-     - 2.42 %
-     - ss_cold (0.74 to 2.42 over the corners)
+     - 3.37 %
+     - ss_cold (0.92 to 3.37 over the corners)
      - extracted core
    * - vg_phase_margin: virtual-ground loop with the column
      - at least 45 deg
-     - 58.2 deg
+     - 57.9 deg
      - ff_cold
      - schematic vg and memory with the extracted wiring of x and m
    * - power: full scale, 4 Mpixel/s
      - at most 70 uW
-     - 68.1 uW
+     - 67.8 uW
      - tt
      - extracted core
    * - startup: x against vref 2 us after the ramp
@@ -241,7 +241,7 @@ view (100 C) lies beyond the channel's slow end.
      - extracted core
    * - model_agreement: model against transistors on the CDS transfer
      - at most 2 %
-     - 0.77 %
+     - 0.41 %
      - tt
      - model and extracted core
    * - logic_bench: failures of the bench around the model
@@ -261,22 +261,22 @@ view (100 C) lies beyond the channel's slow end.
      - OpenROAD, sky130hd
    * - flow_slack_slow: worst setup or hold, 5 % derate, 12.5 ns
      - at least 0 ns
-     - 0.818 ns (hold)
+     - 0.781 ns (hold)
      - ss, 1.60 V, 100 C Liberty
      - OpenROAD, sky130hd
    * - flow_slack_fast: the same at the fast corner
      - at least 0 ns
-     - 0.193 ns (hold)
+     - 0.180 ns (hold)
      - ff, 1.95 V, -40 C Liberty
      - OpenROAD, sky130hd
    * - offset_sigma_stretch (stretch)
      - at most 10 nA
-     - 17.8 nA, missed
+     - 16.2 nA, missed
      - ff_cold
      - extracted core
    * - settling_8mps (stretch)
      - at most 20 nA
-     - 673 nA, missed
+     - 346 nA, missed
      - ss_hot
      - extracted core
 
@@ -293,46 +293,47 @@ The project adds rows of its own, in the same run:
      - Source
    * - noise_cds: sampled noise at the decision, rms, estimate from .noise
      - at most 20 nA
-     - 19.8 nA
-     - tt (18.2 ss_hot)
+     - 19.5 nA
+     - tt (18.1 ss_hot)
      - extracted core
    * - systematic_low: line at the bottom of the threshold range
      - within 15 nA
-     - +40.3 nA, not met
+     - +23.7 nA, not met
      - ss, 85 C, 1.62 V
      - extracted core
    * - systematic_top: line at full scale
      - within 15 nA
-     - -93.6 nA, not met
+     - -61.4 nA, not met
      - ss, -20 C, 1.62 V
      - extracted core
    * - decide_top: right at 60 nA either side of a full-scale threshold
      - at least 0.95
-     - 0, not met
+     - 0.175, not met
      - ss_cold
      - extracted core
    * - startup_read: first read after the power-up wait
      - within 20 nA
-     - 18.5 nA
+     - 12.9 nA
      - ss_cold
      - extracted core
 
-The threshold range is not met. The chain reads about 25 to 40 nA high at
-the bottom of the range and 46 to 94 nA low at full scale at 1.62 V, a gain
-error of 3 to 10 %, and the decisions at a full-scale threshold fail at
-ss_cold. The split (doc/error_budget.rst, Threshold range) puts both ends in
-the read path, whose m and od are still moving in the window, so a
-threshold far from 1 uA should not be used until the settling work is done.
+The threshold range is not met. The chain reads 12 to 24 nA high at the
+bottom of the range and 21 to 61 nA low at full scale at 1.62 V, a gain
+error of -1.9 to -4.6 %, and the decisions at a full-scale threshold fail
+at ss_cold (7 of 40 right). The split (doc/error_budget.rst, Threshold
+range) puts both ends in the read path, whose m and od are still moving in
+the window, so a threshold far from 1 uA should not be used yet.
 
-The settling row is not met. At ss_hot the full-scale read is 64.9 nA short
-of its final value and the dark read after it 41.1 nA high, because m and od
-are still moving in the window. The attempts and their figures are in
-doc/failures.rst, and the row stands in signoff/pending.
+The settling row is met on the extracted core. At ss_hot the full-scale read
+is 19.6 nA short of its final value and the dark read after it 17.2 nA high.
+It was 64.9 nA and 41.1 nA before the slot table gave the read one more slot,
+J's cascode was halved and the core was drawn again with less wiring on od
+and m (doc/failures.rst, Read path at 4 Mpixel/s).
 
 The offset figures are sigmas of the CDS output at iout, at the threshold
 level of light, over 40 fixed-seed mismatch samples. The nominal passes of the
-same runs put the CDS output 12.5 nA (ff_cold), 21.0 nA (tt), 34.8 nA (ss_hot)
-and 31.8 nA (ss_cold) under the pixel's own difference. The mismatch run at
+same runs put the CDS output 0.3 nA (ff_cold), 10.2 nA (tt), 19.4 nA (ss_hot)
+and 18.2 nA (ss_cold) under the pixel's own difference. The mismatch run at
 ff_cold itself (1.98 V) also reads the two decisions, although decide_yield
 is judged at 1.62 V only, and all 40 samples decide right there.
 
@@ -353,38 +354,37 @@ the same corner, made by the ``model`` bench (tools/model_bench.py).
      - tt
      - From
    * - beta
-     - 76.37 uA/V2
+     - 74.68 uA/V2
      - readout triode fit, pixel with x held at the virtual ground's level
    * - vt
-     - 928.2 mV
+     - 937.5 mV
      - the same fit
    * - u0, u1
-     - -0.259 /V, 0.455 /V2
-     - the same fit, rms error 0.012 %
+     - -0.353 /V, 0.531 /V2
+     - the same fit, rms error 0.016 %
    * - vref
      - 1645.9 mV
      - x as the virtual ground holds it in the chain run
    * - copy_gain
-     - 0.9611
+     - 0.9930
      - chain from the pixel's difference to iout, read level stepped 0 to 2 uA
    * - i_inj
-     - 8.94 nA
+     - -3.06 nA
      - the same line at zero difference
    * - th_gain
-     - 1.0025
+     - 0.9974
      - decision flip points at iref 0.5 and 1.5 uA
    * - c_r
-     - 85.0 fF
+     - 80.4 fF
      - r's slope against iout near the flip
    * - v_latch
-     - -6.24 mV
+     - 1.26 mV
      - flip-point intercept times t_int / c_r
 
-With these parameters the model's CDS transfer is within 15.4 nA of the
-transistor column's on the linearity bench's eight light levels (0.77 % of
-full scale, at the dimmest level, 316.0 nA against 331.3 nA). The model sits
-2.5 to 15 nA low over the range, closest at full scale, because the chain
-run's intercept (8.9 nA) lies under the transistors' own at the dim end. The frame figures at tt are:
+With these parameters the model's CDS transfer is within 8.1 nA of the
+transistor column's on the linearity bench's eight light levels (0.41 % of
+full scale, at the brightest level, 2322.2 nA against 2314.1 nA). Below full
+scale it is within 7 nA. The frame figures at tt are:
 
 .. list-table::
    :header-rows: 1
@@ -394,19 +394,19 @@ run's intercept (8.9 nA) lies under the transistors' own at the dim end. The fra
      - tt
      - Frame
    * - Frame FPN
-     - 0.107 % (2.1 nA)
+     - 0.074 % (1.5 nA)
      - uniform, every pixel at the threshold level of light
    * - Linearity
-     - 1.69 %
+     - 1.60 %
      - ramp from dark to full scale over 1,600 pixels
    * - Gain
-     - 11.09 uA/V
+     - 11.69 uA/V
      - the same ramp
 
 The parameters are in model/params_tt.txt, and the ``model`` bench of
 ``signoff run`` prints the same frame figures at tt. Frame FPN is the sigma of the CDS output over a uniform frame at the
 threshold level of light, in % of full scale. The frame's pixels carry random
-readout thresholds with the kit's sigma for the readout stack (4.12 mV) and
+readout thresholds with the kit's sigma for the readout stack (3.09 mV) and
 nothing else, because the model's chain is one column's and has no mismatch
 of its own. Linearity is the largest deviation from a straight line over a
 ramp of light from dark to full scale across the 1,600 pixels. These are
@@ -440,7 +440,7 @@ only one state, such as the threshold mirror and the iref generator, adds
 plainly. The pixel's reset noise does not cancel, because the integrated and
 the reset sample come from different resets. It is added once through each
 state's transfer from pd, with kT/C taken from .noise of pd while the pixel
-is held in reset (537 uV at tt, 14.4 fF). In this bench ibias and iref come
+is held in reset (455 uV at tt, 20.0 fF). In this bench ibias and iref come
 from kit mirrors, so the bias generators' noise is part of the figure.
 
 .. list-table::
@@ -451,11 +451,11 @@ from kit mirrors, so the bias generators' noise is part of the figure.
      - tt
      - ss_hot
    * - Sampled noise at the decision, extracted core
-     - 19.8
-     - 18.2
+     - 19.5
+     - 18.1
    * - Sampled noise at the decision, schematic
-     - 21.4
-     - 19.8
+     - 20.9
+     - 19.5
    * - Memory transistor, cascode, switch and clamp
      - 11.3
      - 10.8
@@ -496,12 +496,15 @@ from kit mirrors, so the bias generators' noise is part of the figure.
 The extracted figures are the noise_cds row of ``signoff run
 signoff/channel.toml``, and the schematic ones and the parts come from
 ``signoff sim signoff/channel.toml noise --corner tt --schematic`` and
-``--corner ss_hot --schematic``. The parts add in power. The largest single
+``--corner ss_hot --schematic``. The parts add in power. They were read
+before vcp's bypass, the larger readout stack and the longer interval of the
+present slot table, which together took the extracted figure at tt from
+19.8 to 19.5 nA, and were not read again. The largest single
 devices at tt are the memory transistor (10.9 nA, its thermal noise and the
-flicker noise that the 109 ns between sample and read leaves) and the
+flicker noise that the interval between sample and read leaves) and the
 conveyor sink XNA (6.5 nA), whose noise current flows through the conveyor
 into x and so into the copy one to one. Without the cross term the same
-generators would give 27.6 nA at tt, so CDS removes about 40 % of the power.
+generators would give 25.6 nA at tt, so CDS removes about 42 % of the power.
 Of the storage gate's noise in the sample, 0.54 % of the power lies above
 1 GHz at tt (0.14 % at ss_hot).
 

@@ -148,10 +148,10 @@ virtual ground's input offset acting on the readout's 0.15 V of drain
 voltage, about 7 nA at tt, besides the readout stack's own 2 to 3 nA.
 
 On the extracted core, ``mc`` in ``signoff run signoff/channel.toml`` puts
-the nominal CDS output at the 1 uA level -21.0 nA (tt), -34.8 nA (ss_hot),
--31.8 nA (ss_cold) and -12.5 nA (ff_cold) under the pixel's own difference.
-These are larger than before the bias lines were filtered (-7.2 to -18.6 nA),
-for the reason given under Threshold range below. The same run splits each
+the nominal CDS output at the 1 uA level -10.2 nA (tt), -19.4 nA (ss_hot),
+-18.2 nA (ss_cold) and -0.3 nA (ff_cold) under the pixel's own difference.
+With the bias lines filtered and before the read path was made faster they
+were -12.5 to -34.8 nA, for the reason given under Threshold range below. The same run splits each
 sample into the pixel's share and the core's:
 
 .. list-table::
@@ -163,25 +163,29 @@ sample into the pixel's share and the core's:
      - Pixel
      - Core
    * - tt
-     - 13.3
-     - 8.5
-     - 11.3
+     - 13.0
+     - 8.9
+     - 11.2
    * - ss_hot
-     - 10.6
-     - 5.6
+     - 10.1
+     - 5.7
      - 9.3
    * - ss_cold
-     - 14.0
-     - 10.4
-     - 11.9
+     - 13.8
+     - 10.5
+     - 11.7
    * - ff_cold
-     - 17.8
-     - 12.1
-     - 14.3
+     - 16.2
+     - 12.3
+     - 13.8
 
 These are 40 samples on the extracted core (seeds 1 to 40), in nA. At the
-six 1.62 V conditions of offset_sigma_1v62 the sigma runs from 10.6 nA (ss,
-85 C) to 18.1 nA (ff, -20 C), and every sample decides right. The extracted
+six 1.62 V conditions of offset_sigma_1v62 the sigma runs from 10.1 nA to
+15.5 nA (ff, -20 C), and every sample decides right. The draws depend on the
+extractor's device list, so each redrawn core draws anew. At ff, 1.62 V,
+-20 C, 120 samples read 23.3 nA with the first readout stack (pixel 17.6 nA,
+core 14.5 nA) and 17.5 nA with the present one (pixel 10.9 nA, core
+15.1 nA), on the present core (doc/failures.rst, Readout gain mismatch). The extracted
 core's sigmas sit above the schematic's. Eight samples put the schematic's
 within about 25 %, and the rest of the difference has not been split by
 stage, because the extracted devices carry no block names. The schematic
@@ -210,43 +214,46 @@ threshold r swings far in the window and pulls od through the r cascodes
      - Top (nA)
      - Gain error (%)
    * - tt, -20 C
-     - +30.2
-     - -25.6
-     - -67.3
-     - -4.7
+     - +13.9
+     - -13.8
+     - -41.9
+     - -2.6
    * - tt, 85 C
-     - +39.1
-     - -26.2
-     - -68.3
-     - -7.6
+     - +22.1
+     - -13.7
+     - -29.0
+     - -3.5
    * - ss, -20 C
-     - +35.8
-     - -31.8
-     - -93.6
-     - -6.8
+     - +16.8
+     - -18.2
+     - -61.4
+     - -3.9
    * - ss, 85 C
-     - +40.3
-     - -34.8
-     - -84.9
-     - -9.6
+     - +23.7
+     - -19.4
+     - -39.6
+     - -4.6
    * - ff, -20 C
-     - +25.0
-     - -19.5
-     - -45.6
-     - -3.2
+     - +12.1
+     - -9.3
+     - -30.2
+     - -1.9
    * - ff, 85 C
-     - +36.0
-     - -17.8
-     - -54.7
-     - -5.9
+     - +21.8
+     - -7.3
+     - -21.1
+     - -2.7
 
 These are the extracted core in ``signoff run signoff/channel.toml``: the
 bottom and top columns are the two rows, and the 1 uA column is the nominal
 pass of decide_yield's runs (sys_na, r not balanced). The gain error is the
 change of the line from bottom to top over the change of the pixel's own
-difference. The line misses its 15 nA at both ends at every condition, and
-the gain error is far from 0.5 %. decide_top, the full-scale threshold at
-ss_cold, reads 0 of 40.
+difference. The line misses its 15 nA at the top at every condition and at
+the bottom at four of the six, and the gain error is far from 0.5 %. decide_top, the full-scale threshold at
+ss_cold, reads 7 of 40. These figures come after the read path was made
+faster (doc/failures.rst, Read path at 4 Mpixel/s). Before that, the same
+rows read +25.0 to +40.3 nA at the bottom and -45.6 to -93.6 nA at the top,
+and decide_top 0 of 40.
 
 On the schematic the same line is +15.2 nA and -20.7 nA at ss, -20 C, and
 +18.1 nA and -19.1 nA at ss, 85 C (``signoff sim signoff/channel.toml mc
@@ -324,7 +331,8 @@ The effect on the decision depends on the node:
   over the 31 ns window on rp's own 44 fF (``latch_replica`` at
   ff_hot_low), against r's effective 85 fF, so it counts 1.9 times.
 - A leak on pd acts over the 10 us frame on pd's 20 fF (an AC run at the
-  same corner), through the readout's 12 uA/V, so 1 pA gives 6 nA.
+  same corner), through the readout's 12 uA/V, so 1 pA gives 6 nA. The
+  present readout stack puts 32 fF on pd, which lowers this to 3.8 nA.
 
 .. list-table::
    :header-rows: 1

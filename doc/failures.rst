@@ -187,9 +187,9 @@ Readout gain mismatch at ff, 1.62 V and -20 C
    gave at tt. Fix: four 2.24 um by 0.4 um devices in series, the same W/L
    with 1.8 times the gate area. The same 120 samples read 17.5 nA (pixel
    10.9 nA, core 15.1 nA). pd then holds 32 fF instead of 20 fF, and the
-   benches set their light from that. The price is linearity at ss_cold
-   (2.5 % to 3.4 %), the settling at ss_hot (17.8 to 19.6 nA) and the
-   first read after power-up (see below).
+   benches set their light from that. The price is the worst linearity
+   (2.46 % to 3.37 %, at ss_cold), the settling at ss_hot (17.8 to
+   19.6 nA) and the first read after power-up (see below).
 
 First read after power-up with the larger pixel
    With the slot table's longer interval between the sample and the read

@@ -13,7 +13,7 @@ import make_frames  # noqa: E402
 
 def test_threshold_sigma_is_the_readout_stack():
     # 5.856 mV um over sqrt(2.016 um2)
-    assert make_frames.SIGMA_VT == pytest.approx(4.124e-3, rel=1e-3)
+    assert make_frames.SIGMA_VT == pytest.approx(3.093e-3, rel=1e-3)
     spread = make_frames.thresholds(7)
     assert spread.shape == (40, 40)
     assert np.std(spread) == pytest.approx(make_frames.SIGMA_VT, rel=0.1)

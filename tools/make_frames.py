@@ -11,9 +11,9 @@ import numpy as np
 ROWS = 40
 COLUMNS = 40
 
-# readout stack: three 1.68 um by 0.4 um pfet_01v8 in series, 2.016 um2 of gate
+# readout stack: four 2.24 um by 0.4 um pfet_01v8 in series, 3.584 um2 of gate
 PFET_AVT_MV_UM = 5.856
-READOUT_AREA_UM2 = 3 * 1.68 * 0.4
+READOUT_AREA_UM2 = 4 * 2.24 * 0.4
 SIGMA_VT = PFET_AVT_MV_UM / math.sqrt(READOUT_AREA_UM2) * 1e-3
 
 FULL_SCALE_SWING = 0.2

@@ -48,66 +48,62 @@ conditions and main curves.
 |---|---|---|---|---|---|
 | function_typical (right decisions of 8 reads, tt) | at least 8 | 8 | tt | met | extracted core |
 | function (every corner) | at least 8 | 8 | every corner | met | extracted core |
-| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 17.8 nA | ff_cold | met (13.3 tt, 10.6 ss_hot, 14.0 ss_cold) | extracted core |
-| offset_sigma_1v62 (the same at the six 1.62 V conditions) | at most 20 nA | 18.1 nA | ff, -20 C | met | extracted core |
+| offset_sigma (CDS offset sigma, 40 samples) | at most 20 nA | 16.2 nA | ff_cold | met (13.0 tt, 10.1 ss_hot, 13.8 ss_cold) | extracted core |
+| offset_sigma_1v62 (the same at the six 1.62 V conditions) | at most 20 nA | 15.5 nA | ff, -20 C | met | extracted core |
 | decide_yield (right at 60 nA either side, 1.62 V) | at least 0.95 | 1 | all six | met | extracted core |
-| settling (4 Mpixel/s) | at most 20 nA | 64.9 nA | ss_hot | pending (64.9 nA at full scale, 41.1 nA for the dark read after it) | extracted core |
-| linearity | at most 4 % | 2.42 % | ss_cold | met | extracted core |
-| vg_phase_margin | at least 45 deg | 58.2 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
-| power (full scale, 4 Mpixel/s) | at most 70 uW | 68.1 uW | tt | met | extracted core |
+| settling (4 Mpixel/s) | at most 20 nA | 19.6 nA | ss_hot | met (19.6 nA at full scale, 17.2 nA for the dark read after it) | extracted core |
+| linearity | at most 4 % | 3.37 % | ss_cold | met | extracted core |
+| vg_phase_margin | at least 45 deg | 57.9 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
+| power (full scale, 4 Mpixel/s) | at most 70 uW | 67.8 uW | tt | met | extracted core |
 | startup (x against vref after the ramp) | at most 10 mV | 0.84 mV | ss_cold | met | extracted core |
-| model_agreement (model against transistors on the CDS transfer) | at most 2 % | 0.77 % | tt | met | model and extracted core |
+| model_agreement (model against transistors on the CDS transfer) | at most 2 % | 0.41 % | tt | met | model and extracted core |
 | logic_bench (failures around the model) | 0 | 0 | | met | Icarus |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | met | Icarus |
 | flow_violations | 0 | 0 | | met | OpenROAD |
-| flow_slack_slow, flow_slack_fast (5 % derate, 12.5 ns clock) | at least 0 ns | 0.818 ns, 0.193 ns | slow, fast | met | OpenROAD |
-| offset_sigma_stretch (stretch) | at most 10 nA | 17.8 nA | ff_cold | missed | extracted core |
-| settling_8mps (stretch) | at most 20 nA | 673 nA | ss_hot | missed | extracted core |
+| flow_slack_slow, flow_slack_fast (5 % derate, 12.5 ns clock) | at least 0 ns | 0.781 ns, 0.180 ns | slow, fast | met | OpenROAD |
+| offset_sigma_stretch (stretch) | at most 10 nA | 16.2 nA | ff_cold | missed | extracted core |
+| settling_8mps (stretch) | at most 20 nA | 346 nA | ss_hot | missed | extracted core |
 
 The project adds rows of its own to the same configuration:
 
 | Row | Limit | Worst value | Where | Status | Source |
 |---|---|---|---|---|---|
-| noise_cds (sampled noise at the decision, rms, estimate from .noise) | at most 20 nA | 19.8 nA | tt (18.2 ss_hot) | met | extracted core |
-| systematic_low (line at the bottom of the threshold range, r balanced) | within 15 nA | +40.3 nA | ss, 85 C, 1.62 V | pending | extracted core |
-| systematic_top (line at full scale, r balanced) | within 15 nA | -93.6 nA | ss, -20 C, 1.62 V | pending | extracted core |
-| decide_top (decisions at a full-scale threshold, 40 samples) | at least 0.95 | 0 | ss_cold | pending | extracted core |
-| startup_read (first read after the 5 us power-up wait) | within 20 nA | 18.5 nA | ss_cold | met | extracted core |
+| noise_cds (sampled noise at the decision, rms, estimate from .noise) | at most 20 nA | 19.5 nA | tt (18.1 ss_hot) | met | extracted core |
+| systematic_low (line at the bottom of the threshold range, r balanced) | within 15 nA | +23.7 nA | ss, 85 C, 1.62 V | pending | extracted core |
+| systematic_top (line at full scale, r balanced) | within 15 nA | -61.4 nA | ss, -20 C, 1.62 V | pending | extracted core |
+| decide_top (decisions at a full-scale threshold, 40 samples) | at least 0.95 | 0.175 | ss_cold | pending | extracted core |
+| startup_read (first read after the 6 us power-up wait) | within 20 nA | 12.9 nA | ss_cold | met | extracted core |
 
-The nominal passes of the mismatch run put the CDS output 12.5 nA (ff_cold),
-21.0 nA (tt), 34.8 nA (ss_hot) and 31.8 nA (ss_cold) under the pixel's own
-difference at the 1 uA level. Away from 1 uA the line reads 25 to 40 nA high
-at the bottom of the threshold range and 46 to 94 nA low at full scale, a
-gain error of 3 to 10 % (doc/error_budget.rst, Threshold range). Until the
-read path settles, a threshold far from 1 uA should not be used.
+At the six 1.62 V conditions the nominal passes of the mismatch run put the
+CDS output 7 to 19 nA under the pixel's own difference at the 1 uA level.
+Away from 1 uA the line reads 12 to 24 nA high at the bottom of the threshold
+range and 21 to 61 nA low at full scale, a gain error of -1.9 to -4.6 %
+(doc/error_budget.rst, Threshold range), so a threshold far from 1 uA should
+not be used yet.
 
 The bias lines of J and of the virtual ground carry RC filters of 500 kOhm
 and 2 pF (res_high_po and cap_mim_m3_1), and the store is 0.8 pF, which took
-the sampled noise at the decision from about 47 nA to 19.8 nA. The filters
-settle in a few microseconds, so rst_n must stay low for 5 us after power-up.
+the sampled noise at the decision from about 47 nA to 19.8 nA. vcp, the gate
+line of J's cascode, carries about 1 pF of MOS bypass (19.5 nA now). The filters
+settle in a few microseconds, so rst_n must stay low for 6 us after power-up.
 In reset the sequencer holds smp asserted, so the memory samples and its
 bias source is saturated while the lines settle. The noise bench
 (benches/noise.sp) runs .noise in the sampling and the reading state, with
 kit mirrors for ibias and iref, and tools/noise_cds.py combines the two
 spectra with the CDS weighting and adds the pixel's reset noise.
 
-The drawn core (`signoff run signoff/core.toml`) is 190 um by 325 um
-(61,888 um2), larger than before because of the filter resistors and
-capacitors. It has no DRC error in KLayout's deck or in Magic's rules, LVS
+The drawn core (`signoff run signoff/core.toml`) is 190 um by 263 um
+(50,158 um2). It has no DRC error in KLayout's deck or in Magic's rules, LVS
 matches, and its planted layout fault
 (`tests/faults/layout_iout_unit.patch`, one iout unit's drain on r) is
 caught by LVS. Its own row, `core_read` (four pixels at 60 nA either side of
-a 1 uA threshold, with a real column), reads 4 of 4 at tt and ff_cold but 2
-of 4 at ss_hot on the extracted core, so the row stands in `signoff/pending`
-and that configuration is open. With J's line filtered, J no longer
-rises in the read as m moves, which had hidden part of the read path's lag
-at ss, 85 C (doc/failures.rst, J's line filter unmasked the read path's
-lag). The planted circuit fault (`tests/faults/memory_switch_phase.patch`)
+a 1 uA threshold, with a real column), reads 4 of 4 at all three corners on
+the extracted core. The planted circuit fault (`tests/faults/memory_switch_phase.patch`)
 fails `function_typical`. Two more faults guard the model and the logic. The
 memory's storage capacitor drawn at four times its area
 (`tests/faults/storage_mim_fourfold.patch`) leaves the memory short of
 settling in its sample slots, which the model's constant injection offset
-cannot follow, and fails `model_agreement` (7.5 %). smp decoded in slot 15 as
+cannot follow, and fails `model_agreement` (7.3 %). smp decoded in slot 15 as
 well, so that it closes while rd is still on
 (`tests/faults/logic_smp_rd_overlap.patch`), fails `logic_bench`.
 
@@ -119,9 +115,14 @@ each was mended (doc/design_review.rst, cases D1 to D5). The later review of
 the extracted channel (cases E1 and E3 to E6) gave the noise bench and its
 filters, the latch replica's trim at 0.5 um (its leakage, and that of every
 short device on a held node, is listed in doc/error_budget.rst, Leakage), the
-1.62 V offset row and the rows over the threshold range. The settling row
-and the threshold range stay open: m and od are still moving in the read
-window. The mismatch split by stage is in `doc/error_budget.rst`, and the
+1.62 V offset row and the rows over the threshold range. The read path was
+then made faster (case E2): one row is always selected and the freed slot
+goes to the read, J's cascode is half as wide, and the core was drawn again
+with less wiring on od and m and r kept clear of od. That met the settling
+row and core_read. The threshold range stays open, because m and od are
+still moving in the read window. A 120-sample mismatch run at ff, 1.62 V,
+-20 C then found the readout stack's gain mismatch larger than expected, so
+the stack has 1.8 times its gate area (17.5 nA against 23.3 nA). The mismatch split by stage is in `doc/error_budget.rst`, and the
 design failures met on the way, with every attempt at the open rows, are in
 `doc/failures.rst`. `doc/crossings.rst` holds the block benches at the
 crossings of the ranges.
