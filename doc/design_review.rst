@@ -440,5 +440,6 @@ to the row, which is not built yet.
      - serious
      - No buffer. The read path was made faster by the other ways: the
        slot table, J's narrower cascode and less wiring on od and m (E2).
-       J at 16 um loses 3.5 nA between m at 0.65 V and 1.25 V at ss_cold.
+       J at 16 um loses 3.5 nA between m at 0.65 V and 1.25 V at ss_cold
+       (DC sweep of J and its cascode alone, schematic).
      - ``settling``

@@ -183,7 +183,7 @@ These are 40 samples on the extracted core (seeds 1 to 40), in nA. At the
 six 1.62 V conditions of offset_sigma_1v62 the sigma runs from 10.1 nA to
 15.5 nA (ff, -20 C), and every sample decides right. The draws depend on the
 extractor's device list, so each redrawn core draws anew. At ff, 1.62 V,
--20 C, 120 samples read 23.3 nA with the first readout stack (pixel 17.6 nA,
+-20 C, 120 samples (``mc --samples 120``, extracted core) read 23.3 nA with the first readout stack (pixel 17.6 nA,
 core 14.5 nA) and 17.5 nA with the present one (pixel 10.9 nA, core
 15.1 nA), on the present core (doc/failures.rst, Readout gain mismatch). The extracted
 core's sigmas sit above the schematic's. Eight samples put the schematic's

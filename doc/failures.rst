@@ -180,8 +180,9 @@ Readout gain mismatch at ff, 1.62 V and -20 C
    read an offset sigma of 21.6 nA, and with vcp's bypass added 25.1 nA.
    A redrawn layout changes the extractor's device list and so the order of
    the fixed-seed draws, and the pixel's share moved from 12.8 to 18.0 nA
-   between two such draws. We ran 120 samples of that condition instead:
-   23.3 nA, of which 17.6 nA is the pixel's share (the change of the pixel's
+   between two such draws. We ran 120 samples of that condition instead
+   (``signoff sim signoff/channel.toml mc --corner ff_cold --samples 120
+   --at vdd=1.62 --at temp=-20``, extracted core): 23.3 nA, of which 17.6 nA is the pixel's share (the change of the pixel's
    own difference) and 14.5 nA the core's. The readout stack's gain
    mismatch is larger there than the 2 to 3 nA that the schematic split
    gave at tt. Fix: four 2.24 um by 0.4 um devices in series, the same W/L
@@ -490,7 +491,8 @@ Read path at 4 Mpixel/s
      strobe, the sample in slots 0 to 5 and the read through slot 15, so
      that the freed slot goes to the read: 38.9 and 30.6 nA.
    - J's cascode at 16 um instead of 32 um: 31.9 and 27.7 nA. J then loses
-     3.5 nA between m at 0.65 V and 1.25 V at ss_cold, against 2 nA before.
+     3.5 nA between m at 0.65 V and 1.25 V at ss_cold, against 2 nA before
+     (a DC sweep of J, its cascode and their bias diodes alone, schematic).
    - The core drawn again with the read switch and the steering switch
      beside the unit arrays, od's standing-current pair in the middle of its
      group, and r kept 4 um from od and m: od's wiring from 30.0 to 22.1 fF,

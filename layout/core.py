@@ -656,8 +656,9 @@ def draw(core_ports, devices, out):
     def rule(first, second):
         if first == second:
             return 1, 1000
-        if space_between(first, second):
-            space = space_between(first, second) + TRACK_WIDTH
+        space = space_between(first, second)
+        if space:
+            space += TRACK_WIDTH
             return math.ceil(space / TRACK_PITCH), space
         if group(first) != group(second) and (group(first) is not None or group(second) is not None):
             return 2, 1000 + TRACK_PITCH

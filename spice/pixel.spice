@@ -11,9 +11,9 @@ XD1 vss pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 
 * triode readout
 * four 2.24 um by 0.4 um in series act as one 2.24 um by 1.6 um: W/L 1.4 for about 12 uA/V at Vsd 0.14 V, and 3.6 um2 of gate
-* The readout's own gain mismatch is the largest single term of the CDS offset, so the stack has 1.8 times the gate of
-* the first pixel's three devices. pd then holds 32 fF instead of 20 fF.
-* Short series devices keep the threshold of a 0.4 um device, which keeps the stack in triode at reset at ss_cold.
+* The pixel's share was the largest part of the CDS offset at ff, 1.62 V, -20 C (17.6 of 23.3 nA over 120 samples), so the
+* stack has 1.8 times the gate of the first pixel's three devices (10.9 nA). pd then holds 32 fF instead of 20 fF.
+* Short series devices keep the threshold of a 0.4 um device, where one long device loses triode margin at reset at ss_cold.
 XM2A a2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
 XM2B a3 pd a2 vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
 XM2C a4 pd a3 vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.4 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
