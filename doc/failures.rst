@@ -100,6 +100,15 @@ Degenerated memory transistor
    the bottom of the threshold range (-226 nA at ss, -20 C, 1.62 V). A vcn
    diode at 12 um did not help (-303 nA). Reverted.
 
+Noise through J's narrower cascode
+   With J's cascode at 16 um, noise_cds at tt rose from 19.87 to 20.18 nA
+   (``signoff run signoff/channel.toml``, extracted core). The noise post's
+   device list put 2.9 nA on XB6, the nfet that biases vcp, and its noise
+   and XB5's reach J near 4 MHz, where CDS doubles them. Fix: about 1 pF of
+   MOS gate on vcp (XB9 and XB10). On the schematic noise_cds at tt moved
+   from 21.77 to 21.28 nA, and on the extracted core with the larger
+   readout stack it reads 19.45 nA.
+
 Output mirror and latch
 -----------------------
 
@@ -213,6 +222,12 @@ Diffusion far from a tap
    Magic's LU.2 and LU.3 flagged diffusion more than 15 um from a tap on the
    41 um stacks and the capacitor row. Fix: full-height taps at least every
    12 um in each row.
+
+Bypass device too long for its taps
+   vcp's bypass, first drawn as one 9 um by 14 um pfet at the end of the
+   memory's pfet row, failed Magic's LU.3 (p-diffusion 15 um or more from an
+   n-tap) at (153.1, 97.35). Fix: two 9 um by 7 um devices in parallel, the
+   same gate area, which the row's taps reach.
 
 Unrouted terminals and merged vias
    via1 on terminals that carry no route had no met2 over it (m2.4_a, Magic
