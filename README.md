@@ -157,12 +157,12 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 The project root must be a lowercase path, because ngspice lowercases the
 path that d_cosim is given.
 
-On this machine (8 cores) `.ci/run` took 1243 s on a clean clone: 3 s for
-packages, under 1 s for the tool check, 11 s for the Python venv and 1229 s
-for `make test`. Of that, the channel's rows took 1050 s (most of it the 440
+On this machine (8 cores) `.ci/run` took 1166 s on a clean clone: 2 s for
+packages, 1 s for the tool check, 9 s for the Python venv and 1154 s for
+`make test`. Of that, the channel's rows took 997 s (most of it the 440
 mismatch runs of `mc` on the extracted core, besides the model bench and the
-OpenROAD flow), its three planted faults 106 s, and the core's configuration
-about 40 s. On a 2-core machine expect about four times the signoff part.
+OpenROAD flow), its three planted faults 96 s, and the core's configuration
+about 35 s. On a 2-core machine expect about four times the signoff part.
 
 ## Layout of the repository
 
