@@ -64,7 +64,8 @@ rows 0 to 9, and rows 10 to 39 are held off as line load.
      - test copy of the CDS output, sunk from a node held at vdd - 0.55 V
    * - vref
      - bias
-     - virtual-ground level, vdd - 0.15 V
+     - virtual-ground level, vdd - 0.15 V through 1 kOhm, as the benches
+       drive it. The model's parameters hold for this source.
    * - vrst
      - bias
      - pixel reset level, vdd - 1.25 V
@@ -142,7 +143,7 @@ Operating conditions
      - 1
      - 2
    * - Power-up wait, rst_n low after vdd is up (us)
-     - 5
+     - 6
      -
      -
 
@@ -229,7 +230,9 @@ view (100 C) lies beyond the channel's slow end.
      - 57.9 deg
      - ff_cold
      - schematic vg and memory with the extracted wiring of x and m
-   * - power: full scale, 4 Mpixel/s
+   * - power: full scale, 4 Mpixel/s, the column with its switch drivers
+       and bias sources, without the sequencer's logic, whose power is not
+       measured
      - at most 70 uW
      - 67.8 uW
      - tt
@@ -382,7 +385,8 @@ the same corner, made by the ``model`` bench (tools/model_bench.py).
      - flip-point intercept times t_int / c_r
 
 With these parameters the model's CDS transfer is within 8.1 nA of the
-transistor column's on the linearity bench's eight light levels (0.41 % of
+transistor column's on the linearity bench's eight light levels, with vref
+driven at vdd - 0.15 V through 1 kOhm as in the bench (0.41 % of
 full scale, at the brightest level, 2322.2 nA against 2314.1 nA). Below full
 scale it is within 7 nA. The frame figures at tt are:
 

@@ -54,7 +54,7 @@ conditions and main curves.
 | settling (4 Mpixel/s) | at most 20 nA | 19.6 nA | ss_hot | met (19.6 nA at full scale, 17.2 nA for the dark read after it) | extracted core |
 | linearity | at most 4 % | 3.37 % | ss_cold | met | extracted core |
 | vg_phase_margin | at least 45 deg | 57.9 deg | ff_cold | met | schematic vg and cmem, extracted wiring |
-| power (full scale, 4 Mpixel/s) | at most 70 uW | 67.8 uW | tt | met | extracted core |
+| power (full scale, 4 Mpixel/s, the column with its switch drivers and bias sources, without the sequencer's logic, whose power is not measured) | at most 70 uW | 67.8 uW | tt | met | extracted core |
 | startup (x against vref after the ramp) | at most 10 mV | 0.84 mV | ss_cold | met | extracted core |
 | model_agreement (model against transistors on the CDS transfer) | at most 2 % | 0.41 % | tt | met | model and extracted core |
 | logic_bench (failures around the model) | 0 | 0 | | met | Icarus |
