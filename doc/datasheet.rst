@@ -385,10 +385,11 @@ the same corner, made by the ``model`` bench (tools/model_bench.py).
      - flip-point intercept times t_int / c_r
 
 With these parameters the model's CDS transfer is within 8.1 nA of the
-transistor column's on the linearity bench's eight light levels, with vref
-driven at vdd - 0.15 V through 1 kOhm as in the bench (0.41 % of
+transistor column's on the linearity bench's eight light levels (0.41 % of
 full scale, at the brightest level, 2322.2 nA against 2314.1 nA). Below full
-scale it is within 7 nA. The frame figures at tt are:
+scale it is within 7 nA. These figures hold with vref driven at
+vdd - 0.15 V through 1 kOhm, as the bench drives it. The frame figures at tt
+are:
 
 .. list-table::
    :header-rows: 1

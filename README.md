@@ -162,8 +162,8 @@ packages, 1 s for the tool check, 9 s for the Python venv and 1154 s for
 `make test`. Of that, the channel's rows took 997 s (most of it the 440
 mismatch runs of `mc` on the extracted core, besides the model bench and the
 OpenROAD flow), its three planted faults 96 s, and the core's configuration
-about 35 s. A later clean-clone run on the same machine, with the same
-figures, took 3699 s (3285 s for the channel's rows), so allow up to an hour.
+about 35 s. A later clean-clone run of aa29c18 on the same machine, with
+the same figures, took 3699 s (3285 s for the channel's rows), so allow up to an hour.
 On a 2-core machine expect about four times the signoff part.
 
 ## Layout of the repository
